@@ -60,7 +60,7 @@ XMNA2  BN   EN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.2
 XMNB1  BN   B    NX   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XMNB2  NX   EN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 * strong pull-down, OUT falling is the turn-off edge, pfet off at idle
-XMO1   OUT  BN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XMO2   OUT  BN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XMO1   OUT  BN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=3    l=0.18 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMO2   OUT  BN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 .ends lapzrect_cmp

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# coldstart_deck.py  Decks and runs of the cold-start bench
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+
+import numpy as np
+
+import drive
+from meas.waveform import crossings
+
+COLDSTART_US   = 600
+STOP_VCC_V     = 1.0
+COLDSTART_WAVE = "coldstart.txt"
+
+REST = {"phase": 0.0, "current": 0.0, "voltage": 0.0}
+
+PLATE_VECTORS = {
+    "plate_current": drive.STATE["current"],
+    "plate_voltage": drive.STATE["voltage"],
+}
+
+# cold-start columns, in the order meas.coldstart reads them
+COLDSTART_VECTORS = {
+    "vcc":  "v(vcc)",
+    "vddc": "v(vcc)",
+    "gp":   "v(gp)",
+    "gn":   "v(gn)",
+}
+
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to open|^Undefined parameter")
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+
+def coldstart(settings, amplitude):
+    lets  = "\n".join(f"let {name} = {expression}" for name, expression in COLDSTART_VECTORS.items())
+    names = " ".join(COLDSTART_VECTORS)
+    return f"""* cold start at {settings['corner']}, drive {amplitude:.6g} V
+{drive.placement(settings, amplitude, REST)}
+.save v(vcc) v(gp) v(gn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+stop when v(vcc) > {STOP_VCC_V}
+tran 0.2n {COLDSTART_US}u 0 {drive.STEP_NS}n uic
+{lets}
+wrdata {COLDSTART_WAVE} {names}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Passive plateau
+# ----------------------------------------------------------------------------
+
+def plateau(settings, amplitude, state, start_vcc, periods, index):
+    """EN on VSS and VCC from start_vcc, written as rectify columns and the plate's state."""
+    # only the window and one period before it are kept
+    frequency = settings["frequency"]
+    stop      = periods / frequency
+    kept      = (periods - drive.WINDOW_PERIODS - 1) / frequency
+    vectors   = drive.VECTORS | PLATE_VECTORS
+    lets      = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
+    names     = " ".join(vectors)
+    return f"""* passive plateau transient {index} at {settings['corner']}, drive {amplitude:.6g} V
+{drive.placement(settings, amplitude, state, enable="0")}
+.ic v(vcc)={start_vcc:.9g}
+{drive.PROBES}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n {stop:.9g} {kept:.9g} {drive.STEP_NS}n
+{lets}
+wrdata plateau{index}.txt {names}
+.endc
+.end
+"""
+
+
+def plate_state(waveform, state, frequency):
+    """Plate state at the terminal's last rising zero, with its phase."""
+    # A run of whole periods that starts on a rising zero ends on the next,
+    # where ngspice's find at= can land just past the record. Take the last
+    # rise a quarter period clear of the end instead.
+    time  = waveform.time
+    rises = crossings(time, waveform["acp"] - waveform["acn"], +1)
+    rises = rises[rises <= time[-1] - 0.25 / frequency]
+    if not len(rises):
+        raise SimulationError(f"{waveform.path}: the terminal never rises through zero")
+
+    moment = rises[-1]
+    phase  = (state["phase"] + 360 * frequency * moment) % 360
+    return {
+        "phase":   phase,
+        "current": float(np.interp(moment, time, waveform["plate_current"])),
+        "voltage": float(np.interp(moment, time, waveform["plate_voltage"])),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def simulate(folder, stem, text):
+    """Run one deck in the corner's folder; any ngspice failure raises."""
+    deck = folder / f"{stem}.sp"
+    log  = folder / f"{stem}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
+    lines    = log.read_text(errors="replace").splitlines()
+    failures = [line.strip() for line in lines if FAILED.search(line)]
+    if done.returncode != 0 or failures:
+        reason = failures[0] if failures else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck.name}: {reason}")

@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# drive.py  Drive search that settles VCC at its target
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import rectify                       # noqa: E402
+from meas.waveform import WaveformError        # noqa: E402
+
+FAILURES = (WaveformError, OSError, ValueError)
+
+MAX_TRANSIENTS  = 6
+FIRST_PERIODS   = 72
+LATER_PERIODS   = 72
+WINDOW_PERIODS  = 20
+TAIL_PERIODS    = 4
+STEP_NS         = 0.5
+PULSELESS_STEP  = 1.15
+FIRST_GUESS_PCE = 0.75
+
+VECTORS = {
+    "acp":    "v(acp)",
+    "acn":    "v(acn)",
+    "sp":     "v(acp)",
+    "sn":     "v(acn)",
+    "vcc":    "v(vcc)",
+    "vddc":   "v(vcc)",
+    "gp":     "v(gp)",
+    "gn":     "v(gn)",
+    "vb":     "v(vb)",
+    "ipzt":   "-xpzt:acp#branch",
+    "iload":  "rload#branch",
+    "istore": "xstore:vcc#branch",
+    "ihsp":   "-xcore:vhp#branch",
+    "ihsn":   "-xcore:vhn#branch",
+    "ivddc":  "xcore:vddc#branch",
+    "ivcc":   "xcore:vcc#branch",
+    "isp":    "xcore:sp#branch",
+    "isn":    "xcore:sn#branch",
+    "ien":    "xcore:en#branch",
+}
+
+# plate state, taken where the terminal voltage last rose through zero
+STATE = {
+    "current": "-v.xpzt.vdrv#branch",
+    "voltage": "v(xpzt.m2) - v(acp)",
+}
+
+
+class SearchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Plate
+# ----------------------------------------------------------------------------
+
+def plate():
+    """C0, Rm, Lm and Cm as the BVD model file states them."""
+    text   = (ROOT / "bench" / "pzt_bvd.spice").read_text()
+    values = {}
+    for name in ("C0", "RM", "LM", "CM"):
+        match = re.search(rf"(?m)^{name}\s+\S+\s+\S+\s+([0-9.eE+-]+)([pnumk]?)\s*$", text)
+        if not match:
+            raise SearchError(f"bench/pzt_bvd.spice has no value for {name}")
+        scale = {"": 1, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[match[2]]
+        values[name] = float(match[1]) * scale
+    return values
+
+
+def first_amplitude(vcc, rload, frequency, bvd):
+    """Drive amplitude from a trapezoid model of the clamped terminal.
+
+    The motional current must swing C0 through 2 VCC and carry the load
+    charge every half cycle. The C0 swing takes an angle theta of the
+    current's half wave, the terminal's fundamental lags the current by about
+    theta / 2, and the drive supplies both its quadrature part and the real
+    power with the loss in Rm.
+    """
+    omega  = 2 * math.pi * frequency
+    swing  = 2 * bvd["C0"] * vcc
+    charge = swing + vcc / rload / (2 * frequency)
+    motional = charge * omega / 2
+    theta  = math.acos(max(-1.0, 1 - swing * omega / motional))
+    fundamental = 4 / math.pi * vcc
+    inphase = motional * bvd["RM"] + fundamental * math.cos(theta / 2)
+    power   = vcc * vcc / rload / FIRST_GUESS_PCE
+    inphase = max(inphase, motional * bvd["RM"] + 2 * power / motional)
+    return math.hypot(inphase, fundamental * math.sin(theta / 2))
+
+
+# ----------------------------------------------------------------------------
+# One transient
+# ----------------------------------------------------------------------------
+
+def placement(settings, amplitude, state, enable="vcc"):
+    """Plate, core, cold path, store and load at top level, EN on the given net."""
+    return f""".include "{settings['header']}"
+.include "{settings['netlist']}"
+.include "{ROOT / 'bench' / 'pzt_bvd.spice'}"
+
+xpzt   acp acn pzt_bvd amplitude={amplitude:.9g} frequency={settings['frequency']:.9g}
++      phase={state['phase']:.9g} current={state['current']:.9g} voltage={state['voltage']:.9g}
+xcore  acp acn acp acn vcc vcc vcc vcc vb {enable} gp gn 0 lapzrect_core
+xcold  acp acn vcc vb 0 lapzrect_cold
+xstore vcc 0 lapzrect_store
+rload  vcc 0 {settings['rload']:.9g}
+
+* Plain trapezoidal steps ring in the store's current from one step to the
+* next and fake charge in both directions, and Gear's currents integrate to
+* 2.5% of the load charge off the store's own. A damped trapezoidal rule
+* (xmu 0.45) has neither fault.
+.option method=trap xmu=0.45
+"""
+
+
+PROBES = """.probe i(xcore:3) i(xcore:4) i(xcore:5) i(xcore:6) i(xcore:7) i(xcore:8) i(xcore:10)
+.probe i(xpzt:1) i(xstore:1) i(rload)
+.save v(acp) v(acn) v(vcc) v(gp) v(gn) v(vb) v(xpzt.m2) v.xpzt.vdrv#branch"""
+
+
+def deck(settings, amplitude, state, periods, index):
+    # only the window and one period before it are kept
+    frequency = settings["frequency"]
+    stop      = periods / frequency
+    names     = " ".join(VECTORS)
+    lets      = "\n".join(f"let {name} = {expression}" for name, expression in VECTORS.items())
+    return f"""* rectify transient {index} at {settings['corner']}, drive {amplitude:.6g} V
+{placement(settings, amplitude, state)}
+.ic v(vcc)={settings['vdd']:.9g}
+{PROBES}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n {stop:.9g} {(periods - WINDOW_PERIODS - 1) / frequency:.9g} {STEP_NS}n
+{lets}
+wrdata wave{index}.txt {names}
+let current = {STATE['current']}
+let voltage = {STATE['voltage']}
+let terminal = v(acp) - v(acn)
+meas tran state_time when terminal=0 rise=last from={stop - 2 / frequency:.9g} to={stop - 0.25 / frequency:.9g}
+meas tran state_current find current at=state_time
+meas tran state_voltage find voltage at=state_time
+.endc
+.end
+"""
+
+
+def simulate(settings, amplitude, state, periods, index):
+    folder = settings["folder"]
+    path   = folder / f"rectify{index}.sp"
+    path.write_text(deck(settings, amplitude, state, periods, index))
+    log = folder / f"rectify{index}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
+    if done.returncode != 0 or errors:
+        raise SearchError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+
+    figures = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], WINDOW_PERIODS)
+    tail    = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], TAIL_PERIODS)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^state_(time|current|voltage)\s*=\s*(\S+)", text)}
+    if set(found) != {"time", "current", "voltage"}:
+        raise SearchError(f"{log.name} lacks the plate's state at its last zero crossing")
+    phase = (state["phase"] + 360 * settings["frequency"] * found.pop("time")) % 360
+    return figures, tail["vcc_v"], found | {"phase": phase}
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def next_amplitude(active, passive, target, slope):
+    """Secant on the active points, kept above the highest passive one."""
+    if not active:
+        return passive[-1] * PULSELESS_STEP
+
+    amplitude, vcc = active[-1]
+    if len(active) >= 2 and active[-1][1] != active[-2][1]:
+        (previous, previous_vcc) = active[-2]
+        step = amplitude - (vcc - target) * (amplitude - previous) / (vcc - previous_vcc)
+    else:
+        step = amplitude + (target - vcc) * slope
+    step = min(max(step, 0.5 * amplitude), 2.0 * amplitude)
+
+    floor = max(passive, default=0.0)
+    if step <= floor:
+        # the secant fell off the active branch, so bisect toward it
+        step = 0.5 * (floor + min(point[0] for point in active))
+    return step
+
+
+def search(settings):
+    bvd       = plate()
+    target    = settings["vdd"]
+    arguments = (settings["rload"], settings["frequency"], bvd)
+    amplitude = first_amplitude(target, *arguments)
+    slope     = (first_amplitude(1.01 * target, *arguments) - amplitude) / (0.01 * target)
+    state     = {"phase": 0.0, "current": 0.0, "voltage": 0.0}
+    active, passive = [], []
+
+    for index in range(MAX_TRANSIENTS):
+        periods = FIRST_PERIODS if index == 0 else LATER_PERIODS
+        # The first periods of every transient run before the comparators
+        # hold their bias. VCC recovers from that dip with a time constant
+        # of 3 to 4 us, so the secant follows the mean VCC of the last few
+        # periods and each transient runs 18 us.
+        figures, heading, end_state = simulate(settings, amplitude, state, periods, index)
+        print(f"transient {index}: drive {amplitude:.5f} V, vcc {figures['vcc_v']:.5f} V, "
+              f"{heading:.5f} V at the end, store {figures['pstore_uw'] / figures['pload_uw']:+.2%} of load, "
+              f"gate pulses {figures['gate_pulses_max']:g}",
+              file=sys.stderr)
+
+        if figures["gate_pulses_max"] == 0:
+            # off the active branch, so the point is not used for the secant
+            passive.append(amplitude)
+        else:
+            if rectify.settled(figures, target):
+                return amplitude, figures, index + 1
+            active.append((amplitude, heading))
+            state = end_state
+
+        step = next_amplitude(active, passive, target, slope)
+
+        # the plate's motional state scales with the drive near the target
+        state = state | {name: state[name] * step / amplitude for name in ("current", "voltage")}
+        amplitude = step
+
+    raise SearchError(f"no settled point in {MAX_TRANSIENTS} transients")
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+def settings_from_environment(environment=os.environ):
+    """The corner as signoff states it. A missing variable raises KeyError."""
+    return {
+        "header":    environment["SIGNOFF_HEADER"],
+        "netlist":   environment["SIGNOFF_NETLIST"],
+        "folder":    Path(environment["SIGNOFF_DIR"]),
+        "corner":    environment.get("SIGNOFF_CORNER", "?"),
+        "vdd":       float(environment["SIGNOFF_VDD"]),
+        "rload":     float(environment["SIGNOFF_RLOAD"]),
+        "frequency": float(environment["SIGNOFF_FDRIVE"]),
+    }
