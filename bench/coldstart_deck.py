@@ -2,9 +2,6 @@
 # coldstart_deck.py  Decks and runs of the cold-start bench
 # ----------------------------------------------------------------------------
 
-import re
-import subprocess
-
 import numpy as np
 
 import drive
@@ -29,13 +26,7 @@ COLDSTART_VECTORS = {
     "gn":   "v(gn)",
 }
 
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                    r"interrupted due to error|Timestep too small|no such command|"
-                    r"Unable to open|^Undefined parameter")
-
-
-class SimulationError(Exception):
-    pass
+SimulationError = drive.SimulationError
 
 
 # ----------------------------------------------------------------------------
@@ -110,22 +101,3 @@ def plate_state(waveform, state, frequency):
         "current": float(np.interp(moment, time, waveform["plate_current"])),
         "voltage": float(np.interp(moment, time, waveform["plate_voltage"])),
     }
-
-
-# ----------------------------------------------------------------------------
-# Run
-# ----------------------------------------------------------------------------
-
-def simulate(folder, stem, text):
-    """Run one deck in the corner's folder; any ngspice failure raises."""
-    deck = folder / f"{stem}.sp"
-    log  = folder / f"{stem}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
-    lines    = log.read_text(errors="replace").splitlines()
-    failures = [line.strip() for line in lines if FAILED.search(line)]
-    if done.returncode != 0 or failures:
-        reason = failures[0] if failures else f"exit code {done.returncode}"
-        raise SimulationError(f"ngspice failed on {deck.name}: {reason}")

@@ -18,8 +18,7 @@ from meas.waveform import WaveformError        # noqa: E402
 FAILURES = (WaveformError, OSError, ValueError)
 
 MAX_TRANSIENTS  = 6
-FIRST_PERIODS   = 72
-LATER_PERIODS   = 72
+PERIODS         = 72
 WINDOW_PERIODS  = 20
 TAIL_PERIODS    = 4
 STEP_NS         = 0.5
@@ -55,7 +54,16 @@ STATE = {
 }
 
 
-class SearchError(Exception):
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"Unable to open|^Undefined parameter")
+
+
+class SimulationError(Exception):
+    pass
+
+
+class SearchError(SimulationError):
     pass
 
 
@@ -156,18 +164,26 @@ meas tran state_voltage find voltage at=state_time
 """
 
 
+def run(folder, stem, text):
+    """Run one deck in the corner's folder and return its log; any ngspice failure raises."""
+    deck = folder / f"{stem}.sp"
+    log  = folder / f"{stem}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT)
+    text     = log.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or failures:
+        reason = failures[0] if failures else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck.name}: {reason}")
+    return text
+
+
 def simulate(settings, amplitude, state, periods, index):
     folder = settings["folder"]
-    path   = folder / f"rectify{index}.sp"
-    path.write_text(deck(settings, amplitude, state, periods, index))
-    log = folder / f"rectify{index}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
-    if done.returncode != 0 or errors:
-        raise SearchError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+    log    = folder / f"rectify{index}.log"
+    text   = run(folder, f"rectify{index}", deck(settings, amplitude, state, periods, index))
 
     figures = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], WINDOW_PERIODS)
     tail    = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], TAIL_PERIODS)
@@ -212,12 +228,11 @@ def search(settings):
     active, passive = [], []
 
     for index in range(MAX_TRANSIENTS):
-        periods = FIRST_PERIODS if index == 0 else LATER_PERIODS
         # The first periods of every transient run before the comparators
         # hold their bias. VCC recovers from that dip with a time constant
         # of 3 to 4 us, so the secant follows the mean VCC of the last few
         # periods and each transient runs 18 us.
-        figures, heading, end_state = simulate(settings, amplitude, state, periods, index)
+        figures, heading, end_state = simulate(settings, amplitude, state, PERIODS, index)
         print(f"transient {index}: drive {amplitude:.5f} V, vcc {figures['vcc_v']:.5f} V, "
               f"{heading:.5f} V at the end, store {figures['pstore_uw'] / figures['pload_uw']:+.2%} of load, "
               f"gate pulses {figures['gate_pulses_max']:g}",
