@@ -21,9 +21,11 @@ PLATE_VECTORS = {
 # cold-start columns, in the order meas.coldstart reads them
 COLDSTART_VECTORS = {
     "vcc":  "v(vcc)",
-    "vddc": "v(vcc)",
-    "gp":   "v(gp)",
-    "gn":   "v(gn)",
+    "vddc": "v(vddc)",
+    "acp":  "v(acp)",
+    "acn":  "v(acn)",
+    "ihsp": "-xcore:vhp#branch",
+    "ihsn": "-xcore:vhn#branch",
 }
 
 SimulationError = drive.SimulationError
@@ -38,7 +40,8 @@ def coldstart(settings, amplitude):
     names = " ".join(COLDSTART_VECTORS)
     return f"""* cold start at {settings['corner']}, drive {amplitude:.6g} V
 {drive.placement(settings, amplitude, REST)}
-.save v(vcc) v(gp) v(gn)
+.probe i(xcore:6) i(xcore:7)
+.save v(vcc) v(vddc) v(acp) v(acn)
 
 .control
 set num_threads=1

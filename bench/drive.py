@@ -31,10 +31,10 @@ VECTORS = {
     "sp":     "v(acp)",
     "sn":     "v(acn)",
     "vcc":    "v(vcc)",
-    "vddc":   "v(vcc)",
+    "vddc":   "v(vddc)",
     "gp":     "v(gp)",
     "gn":     "v(gn)",
-    "vb":     "v(vb)",
+    "vb":     "v(vddc)",
     "ipzt":   "-xpzt:acp#branch",
     "iload":  "rload#branch",
     "istore": "xstore:vcc#branch",
@@ -109,16 +109,37 @@ def first_amplitude(vcc, rload, frequency, bvd):
 # One transient
 # ----------------------------------------------------------------------------
 
+def top_level(enable):
+    """Body of the lapzrect subcircuit, placed at the deck's top level.
+
+    The port probes need the core as a top-level instance, so the body is
+    lifted out of ip/lapzrect.spice with its ports renamed, never rewritten.
+    """
+    text  = (ROOT / "ip" / "lapzrect.spice").read_text()
+    match = re.search(r"(?ims)^\.subckt\s+lapzrect\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise SearchError("ip/lapzrect.spice has no lapzrect subcircuit")
+    ports = match[1].split()
+    nets  = {"ACP": "acp", "ACN": "acn", "VCC": "vcc", "VSS": "0", "EN": enable}
+    if sorted(ports) != sorted(nets):
+        raise SearchError(f"lapzrect has ports {' '.join(ports)}, not {' '.join(nets)}")
+
+    lines = []
+    for line in match[2].splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            lines.append(" ".join(nets.get(word.upper(), word) for word in line.split()))
+    return "\n".join(lines)
+
+
 def placement(settings, amplitude, state, enable="vcc"):
-    """Plate, core, cold path, store and load at top level, EN on the given net."""
+    """Plate, rectifier body, store and load at top level, EN on the given net."""
     return f""".include "{settings['header']}"
 .include "{settings['netlist']}"
 .include "{ROOT / 'bench' / 'pzt_bvd.spice'}"
 
 xpzt   acp acn pzt_bvd amplitude={amplitude:.9g} frequency={settings['frequency']:.9g}
 +      phase={state['phase']:.9g} current={state['current']:.9g} voltage={state['voltage']:.9g}
-xcore  acp acn acp acn vcc vcc vcc vcc vb {enable} gp gn 0 lapzrect_core
-xcold  acp acn vcc vb 0 lapzrect_cold
+{top_level(enable)}
 xstore vcc 0 lapzrect_store
 rload  vcc 0 {settings['rload']:.9g}
 
@@ -132,19 +153,49 @@ rload  vcc 0 {settings['rload']:.9g}
 
 PROBES = """.probe i(xcore:3) i(xcore:4) i(xcore:5) i(xcore:6) i(xcore:7) i(xcore:8) i(xcore:10)
 .probe i(xpzt:1) i(xstore:1) i(rload)
-.save v(acp) v(acn) v(vcc) v(gp) v(gn) v(vb) v(xpzt.m2) v.xpzt.vdrv#branch"""
+.save v(acp) v(acn) v(vcc) v(vddc) v(gp) v(gn) v(xpzt.m2) v.xpzt.vdrv#branch"""
 
 
-def deck(settings, amplitude, state, periods, index):
+def circuit_nodes(settings):
+    """Inner nodes of the rectifier, read from an operating point of the placed deck."""
+    text  = run(settings["folder"], "nodes", f"""* rectifier nodes at {settings['corner']}
+{placement(settings, 0.0, {"phase": 0.0, "current": 0.0, "voltage": 0.0})}
+
+.control
+set num_threads=1
+op
+print all
+.endc
+.end
+""")
+    names = re.findall(r"(?m)^(x[^\s=#]*\.[^\s=#]+)\s*=", text)
+    nodes = sorted({name for name in names if not name.startswith("xpzt.")})
+    if not nodes:
+        raise SearchError("the operating point lists no inner node of the rectifier")
+    return nodes
+
+
+def carried(state):
+    """.ic lines for the inner nodes that the previous transient left."""
+    pairs = [f"v({node})={value:.9g}" for node, value in state.get("nodes", {}).items()]
+    return "\n".join(".ic " + " ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4))
+
+
+def deck(settings, amplitude, state, periods, index, nodes=()):
     # only the window and one period before it are kept
     frequency = settings["frequency"]
     stop      = periods / frequency
     names     = " ".join(VECTORS)
     lets      = "\n".join(f"let {name} = {expression}" for name, expression in VECTORS.items())
+    saves     = "\n".join(f".save v({node})" for node in nodes)
+    finds     = "\n".join(f"meas tran carry{number} find v({node}) at=state_time"
+                          for number, node in enumerate(nodes))
     return f"""* rectify transient {index} at {settings['corner']}, drive {amplitude:.6g} V
 {placement(settings, amplitude, state)}
 .ic v(vcc)={settings['vdd']:.9g}
+{carried(state)}
 {PROBES}
+{saves}
 
 .control
 set num_threads=1
@@ -159,6 +210,7 @@ let terminal = v(acp) - v(acn)
 meas tran state_time when terminal=0 rise=last from={stop - 2 / frequency:.9g} to={stop - 0.25 / frequency:.9g}
 meas tran state_current find current at=state_time
 meas tran state_voltage find voltage at=state_time
+{finds}
 .endc
 .end
 """
@@ -180,10 +232,10 @@ def run(folder, stem, text):
     return text
 
 
-def simulate(settings, amplitude, state, periods, index):
+def simulate(settings, amplitude, state, periods, index, nodes=()):
     folder = settings["folder"]
     log    = folder / f"rectify{index}.log"
-    text   = run(folder, f"rectify{index}", deck(settings, amplitude, state, periods, index))
+    text   = run(folder, f"rectify{index}", deck(settings, amplitude, state, periods, index, nodes))
 
     figures = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], WINDOW_PERIODS)
     tail    = rectify.measure_file(folder / f"wave{index}.txt", settings["frequency"], TAIL_PERIODS)
@@ -191,7 +243,12 @@ def simulate(settings, amplitude, state, periods, index):
     if set(found) != {"time", "current", "voltage"}:
         raise SearchError(f"{log.name} lacks the plate's state at its last zero crossing")
     phase = (state["phase"] + 360 * settings["frequency"] * found.pop("time")) % 360
-    return figures, tail["vcc_v"], found | {"phase": phase}
+
+    values = dict(re.findall(r"(?m)^carry(\d+)\s*=\s*(\S+)", text))
+    if len(values) != len(nodes):
+        raise SearchError(f"{log.name} lacks the state of {len(nodes) - len(values)} inner node(s)")
+    carry = {node: float(values[str(number)]) for number, node in enumerate(nodes)}
+    return figures, tail["vcc_v"], found | {"phase": phase, "nodes": carry}
 
 
 # ----------------------------------------------------------------------------
@@ -225,14 +282,15 @@ def search(settings):
     amplitude = first_amplitude(target, *arguments)
     slope     = (first_amplitude(1.01 * target, *arguments) - amplitude) / (0.01 * target)
     state     = {"phase": 0.0, "current": 0.0, "voltage": 0.0}
+    nodes     = circuit_nodes(settings)
     active, passive = [], []
 
     for index in range(MAX_TRANSIENTS):
-        # The first periods of every transient run before the comparators
-        # hold their bias. VCC recovers from that dip with a time constant
-        # of 3 to 4 us, so the secant follows the mean VCC of the last few
-        # periods and each transient runs 18 us.
-        figures, heading, end_state = simulate(settings, amplitude, state, PERIODS, index)
+        # Every transient after the first starts its inner nodes where the
+        # last active one crossed zero, so the comparators hold their bias
+        # from the first period. The secant still follows the mean VCC of
+        # the last few periods, and each transient runs 18 us.
+        figures, heading, end_state = simulate(settings, amplitude, state, PERIODS, index, nodes)
         print(f"transient {index}: drive {amplitude:.5f} V, vcc {figures['vcc_v']:.5f} V, "
               f"{heading:.5f} V at the end, store {figures['pstore_uw'] / figures['pload_uw']:+.2%} of load, "
               f"gate pulses {figures['gate_pulses_max']:g}",

@@ -86,15 +86,11 @@ first cut.
        VCC, where the bias collapses and turn-off runs late, so cold start
        stalls.
      - serious
-     - The comparator pair uses L 0.15 um pfets, whose threshold is near
-       0.5 V against about 0.9 V at L 1 um. Not met at this first cut: the
-       passive plateau is 0.66 V at tt and 0.48 V at ss_cold, the logic path
-       from comparator to gate needs about 110 ns at VCC 0.64 V, and below
-       0.45 V the gates pulse while ACP is below VCC. Cold start stalls at tt
-       and ss_cold.
-     - coldstart prints passive_plateau_v, takeover_vcc_v and the highest
-       VCC reached at every corner. The cold_start row stands in the pending
-       list.
+     - The comparators and drivers run from VDDC, a rail held near the AC
+       crest (at most VCC plus one pfet threshold) during a start, so the
+       control switches from a VCC of about 0.1 V. See R14.
+     - coldstart at every corner prints t_1v0_us, takeover_vcc_v and
+       passive_plateau_v.
    * - R8
      - The idle budget left out the cold-path diodes.
      - serious
@@ -106,9 +102,11 @@ first cut.
        passive branch cannot converge.
      - serious
      - A transient whose gates never pulse is left out of the secant, and
-       the next drive is bisected between it and the active points.
-     - rectify at ss_cold, 1.0 V. The silence and restart crossing is not
-       yet run.
+       the next drive is bisected between it and the active points. Every
+       search transient after the first starts its inner nodes where the
+       last active one ended (see N1).
+     - rectify at ss_cold, 1.0 V. The restart after silence is a recorded
+       crossing.
    * - R10
      - A worst turn-off delay taken by magnitude hides a late switch behind
        an early one.

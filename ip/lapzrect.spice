@@ -6,8 +6,8 @@
 
 .subckt lapzrect ACP ACN VCC VSS EN
 
-* SP, SN, VHP, VHN and VDDC are tied here with plain wires
-XCORE  ACP  ACN  ACP  ACN  VCC  VCC  VCC  VCC  VB   EN   GP   GN   VSS  lapzrect_core
-XCOLD  ACP  ACN  VCC  VB   VSS  lapzrect_cold
+* SP, SN, VHP and VHN are tied here, and the wells VB share the held rail VDDC
+XCORE  ACP  ACN  ACP  ACN  VCC  VCC  VCC  VDDC VDDC EN   GP   GN   VSS  lapzrect_core
+XCOLD  ACP  ACN  VCC  VDDC GP   GN   VSS  lapzrect_cold
 
 .ends lapzrect

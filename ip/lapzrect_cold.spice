@@ -1,26 +1,46 @@
 * ----------------------------------------------------------------------------
-* lapzrect_cold.spice  Passive PMOS-diode path and dynamic bulk selector
+* lapzrect_cold.spice  Passive PMOS-diode path and held well rail
 * ----------------------------------------------------------------------------
 
-.subckt lapzrect_cold ACP ACN VCC VB VSS
+.subckt lapzrect_cold ACP ACN VCC VDDC GP GN VSS
 
 * ----------------------------------------------------------------------------
 * Diodes from each AC node to VCC
 * ----------------------------------------------------------------------------
-* L 0.18 um, since the pfet threshold rises to near 1 V at L 0.5 um. The
-* switches, held at VDDC, add their own width as diodes once VDDC is up.
+* L 0.18 um, since the pfet threshold rises to near 1 V at L 0.5 um
 
-XDP    VCC  VCC  ACP  VB   sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDN    VCC  VCC  ACN  VB   sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDP    VCC  VCC  ACP  VDDC sky130_fd_pr__pfet_01v8 w=20   l=0.18 ad=5.8   as=5.8   pd=40.58 ps=40.58
+XDN    VCC  VCC  ACN  VDDC sky130_fd_pr__pfet_01v8 w=20   l=0.18 ad=5.8   as=5.8   pd=40.58 ps=40.58
 
 * ----------------------------------------------------------------------------
-* Bulk selector, VB follows the highest of ACP, ACN and VCC
+* Held rail VDDC, the wells and the control supply
+* ----------------------------------------------------------------------------
+* While VCC is low each AC crest charges VDDC through a pfet gated by VCC.
+* The same pfet discharges VDDC into the falling AC node once VDDC is a
+* threshold above VCC, so during a start VDDC holds near VCC plus one pfet
+* threshold and the control runs at 0.8 to 1 V from a VCC of 0.1 V up.
+
+XMVP   VDDC VCC  ACP  VDDC sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMVN   VDDC VCC  ACN  VDDC sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* Under drive the switch gates also close these replicas, so VDDC follows
+* the conducting AC node. 16 um recharges the hold within a few ns of
+* every opening.
+XMRP   VDDC GP   ACP  VDDC sky130_fd_pr__pfet_01v8 w=16   l=0.18 ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMRN   VDDC GN   ACN  VDDC sky130_fd_pr__pfet_01v8 w=16   l=0.18 ad=4.64  as=4.64  pd=32.58 ps=32.58
+
+* in silence VDDC rests at VCC, through about 0.5 MOhm at 1.2 V
+XMLK   VDDC VSS  VCC  VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* 10 pF hold
+XCV    VDDC VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* ----------------------------------------------------------------------------
+* Wire loads, estimates while the block is not drawn
 * ----------------------------------------------------------------------------
 
-* wider than the VCC side so VB follows an AC crest
-XSP    VB   VCC  ACP  VB   sky130_fd_pr__pfet_01v8 w=4  l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN    VB   VCC  ACN  VB   sky130_fd_pr__pfet_01v8 w=4  l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSCP   VB   ACP  VCC  VB   sky130_fd_pr__pfet_01v8 w=2  l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSCN   VB   ACN  VCC  VB   sky130_fd_pr__pfet_01v8 w=2  l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWV    VDDC VSS  40f
+CWP    ACP  VSS  20f
+CWN    ACN  VSS  20f
 
 .ends lapzrect_cold

@@ -21,10 +21,4 @@ XHSN   ACN  VHN  GN   VB   lapzrect_hsw
 
 XLS    ACP  ACN  VSS  lapzrect_lsw
 
-* wire loads, estimates until the core is drawn
-CWGP   GP   VSS  30f
-CWGN   GN   VSS  30f
-CWCP   CP   VSS  3f
-CWCN   CN   VSS  3f
-
 .ends lapzrect_core

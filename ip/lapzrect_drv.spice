@@ -21,8 +21,4 @@ XMN2   D2   D1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.7
 XMP3   OUT  D2   VDDC VDDC sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4 ad=3.48 as=5.22 pd=2.32 ps=13.74
 XMN3   OUT  D2   VSS  VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16 as=2.32 pd=1.16 ps=9.16
 
-* wire loads, estimates until the core is drawn
-CW1    D1   VSS  2f
-CW2    D2   VSS  4f
-
 .ends lapzrect_drv

@@ -24,7 +24,10 @@ SWITCHES = (("gp", "sp", "ihsp"),
 
 FIGURES = ("pce_pct", "pin_uw", "pout_uw", "pload_uw", "pstore_uw", "vcc_v",
            "reverse_charge_pct", "hs_share_pct", "turnoff_delay_ns", "turnon_delay_ns",
-           "gate_pulses_max", "ctrl_current_ua", "vmax_device_v")
+           "gate_pulses_max", "ctrl_current_ua", "vmax_device_v", "well_forward_v")
+
+# p+ nodes that sit in the switches' and cold path's well
+WELL_NODES = ("acp", "acn", "vcc")
 
 DEFAULT_PERIODS   = 20
 MIN_HS_SHARE_PCT  = 50.0
@@ -81,17 +84,22 @@ def switch_delays(waveform, start, stop, gate, sense):
     """Turn-off and turn-on delays of the pulses of one switch inside the window."""
     time = waveform.time
     on, off = gate_pulses(waveform, gate)
-    inside  = (on >= start) & (off <= stop)
-    on, off = on[inside], off[inside]
+
+    # A pulse's conduction ends at the last fall of the tap through VCC
+    # before the gate's next turn-on. The first fall after turn-on can be the
+    # gate edge's own kick on the tap.
+    following = np.append(on[1:], time[-1])
+    inside    = (on >= start) & (off <= stop)
+    on, off, following = on[inside], off[inside], following[inside]
 
     margin = waveform[sense] - waveform["vcc"]
     falls  = crossings(time, margin, -1)
     rises  = crossings(time, margin, +1)
 
-    # first fall at or after each turn-on
-    first = np.searchsorted(falls, on, side="left")
-    found = first < len(falls)
-    turnoff = off[found] - falls[first[found]]
+    last  = np.searchsorted(falls, following, side="left") - 1
+    found = last >= 0
+    found[found] = falls[last[found]] >= on[found]
+    turnoff = off[found] - falls[last[found]]
 
     # last rise at or before each turn-on
     last  = np.searchsorted(rises, on, side="right") - 1
@@ -137,6 +145,16 @@ def _reverse_share(forward, backward):
     return math.inf if backward > 0 else math.nan
 
 
+def _midpoints(time, values):
+    """Samples at the midpoints of each step, averaged from both ends.
+
+    The damped trapezoidal rule lets a large switch's current change sign at
+    every step for tens of ns after it opens. Averaging adjacent samples
+    cancels that alternation and leaves any slower current as it was.
+    """
+    return (time[1:] + time[:-1]) / 2, (values[1:] + values[:-1]) / 2
+
+
 def _ratio(numerator, denominator):
     return numerator / denominator if denominator != 0 else math.nan
 
@@ -170,7 +188,7 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         for _, _, current in SWITCHES:
             for first, last in zip(edges[:-1], edges[1:]):
                 span = segment(waveform.time, waveform[current], first, last)
-                reverse.append(_reverse_share(*split_integral(*span)))
+                reverse.append(_reverse_share(*split_integral(*_midpoints(*span))))
 
     # comparator timing
     turnoff, turnon = [], []
@@ -179,7 +197,8 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         turnoff.extend(switch_off)
         turnon.extend(switch_on)
 
-    # device stress
+    # device stress and well bias
+    well   = max(float(np.max(window[node] - window["vb"])) for node in WELL_NODES)
     nodes  = np.vstack([window[node] for node in CORE_NODES])
     spread = np.maximum(nodes.max(axis=0), 0.0) - np.minimum(nodes.min(axis=0), 0.0)
 
@@ -197,6 +216,7 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         "gate_pulses_max":    most_pulses(waveform, start, stop),
         "ctrl_current_ua":    1e6 * mean(sum(window[port] for port in CONTROL_PORTS)),
         "vmax_device_v":      float(spread.max()),
+        "well_forward_v":     well,
     }
 
 

@@ -6,20 +6,24 @@ import math
 
 import pytest
 
-from cases.waveforms import ColdstartCase, garble
+from cases.waveforms import FREQUENCY, PERIOD, ColdstartCase, garble
 from meas import coldstart
 from meas.waveform import WaveformError
 
 
 def measure(case, tmp_path):
-    return coldstart.measure_file(case.write(tmp_path / "coldstart.dat"))
+    return coldstart.measure_file(case.write(tmp_path / "coldstart.dat"), FREQUENCY)
 
+
+# ----------------------------------------------------------------------------
+# Start-up time
+# ----------------------------------------------------------------------------
 
 def test_charge_reaches_one_volt(tmp_path):
     case    = ColdstartCase()
     figures = measure(case, tmp_path)
     assert figures["t_1v0_us"] == pytest.approx(1e6 * case.vcc_crossing(1.0), abs=0.01)
-    assert figures["takeover_vcc_v"] == pytest.approx(float(case.vcc_at(200e-6)), abs=1e-3)
+    assert figures["takeover_vcc_v"] == pytest.approx(case.vcc_mean(40), abs=1e-4)
 
 
 def test_charge_that_stalls_never_reaches_one_volt(tmp_path):
@@ -27,45 +31,85 @@ def test_charge_that_stalls_never_reaches_one_volt(tmp_path):
     assert math.isnan(figures["t_1v0_us"])
 
 
-@pytest.mark.parametrize("first_on, takeover", [
-    ({"gp": 230e-6, "gn": 180e-6}, 180e-6),
-    ({"gp": 170e-6, "gn": 260e-6}, 170e-6),
+# ----------------------------------------------------------------------------
+# Takeover
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("forward_from, period", [
+    ({"p": 40, "n": 55}, 40),
+    ({"p": 70, "n": 50}, 50),
 ])
-def test_takeover_at_first_gate_pulse(tmp_path, first_on, takeover):
-    case    = ColdstartCase(first_on=first_on)
+def test_takeover_at_first_forward_period_of_either_switch(tmp_path, forward_from, period):
+    case    = ColdstartCase(forward_from=forward_from)
     figures = measure(case, tmp_path)
-    assert figures["takeover_vcc_v"] == pytest.approx(float(case.vcc_at(takeover)), abs=1e-3)
+    assert figures["takeover_vcc_v"] == pytest.approx(case.vcc_mean(period), abs=1e-4)
 
 
-def test_takeover_counts_a_dip_once_vddc_reaches_0v3(tmp_path):
-    case    = ColdstartCase(glitch=40e-6)
+def test_reverse_pulses_before_takeover_do_not_count(tmp_path):
+    case    = ColdstartCase(extra=[("p", 20, -2e-12), ("n", 30, -0.5e-12)])
     figures = measure(case, tmp_path)
-    assert case.vcc_at(40e-6) > 0.3
-    assert figures["takeover_vcc_v"] == pytest.approx(float(case.vcc_at(40e-6)), abs=1e-3)
+    assert figures["takeover_vcc_v"] == pytest.approx(case.vcc_mean(40), abs=1e-4)
 
 
-def test_gate_resting_low_is_no_takeover(tmp_path):
-    # gp stays at 0 V until 100 us, long after VDDC passed 0.3 V
-    case    = ColdstartCase(wake={"gp": 100e-6, "gn": 100e-6})
+def test_net_charge_decides_a_period(tmp_path):
+    # period 25 carries 1 pC forward on one switch and 1.5 pC back on the other
+    case    = ColdstartCase(extra=[("p", 25, 1e-12), ("n", 25, -1.5e-12)])
     figures = measure(case, tmp_path)
-    assert figures["takeover_vcc_v"] == pytest.approx(float(case.vcc_at(200e-6)), abs=1e-3)
+    assert figures["takeover_vcc_v"] == pytest.approx(case.vcc_mean(40), abs=1e-4)
 
 
-def test_no_gate_pulse_gives_no_takeover(tmp_path):
-    figures = measure(ColdstartCase(first_on={"gp": 600e-6, "gn": 600e-6}), tmp_path)
+@pytest.mark.parametrize("charge, period", [(0.05e-12, 40), (0.2e-12, 25)])
+def test_takeover_threshold(tmp_path, charge, period):
+    case    = ColdstartCase(extra=[("n", 25, charge)])
+    figures = measure(case, tmp_path)
+    assert figures["takeover_vcc_v"] == pytest.approx(case.vcc_mean(period), abs=1e-4)
+
+
+def test_no_forward_charge_gives_no_takeover(tmp_path):
+    figures = measure(ColdstartCase(forward_from={}), tmp_path)
     assert math.isnan(figures["takeover_vcc_v"])
     assert math.isfinite(figures["t_1v0_us"])
 
 
+def test_frequency_must_be_positive(tmp_path):
+    path = ColdstartCase().write(tmp_path / "coldstart.dat")
+    with pytest.raises(ValueError):
+        coldstart.measure_file(path, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Well bias
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("spikes, worst", [
+    ([("acp", 30.3 * PERIOD, 0.45), ("acn", 90.8 * PERIOD, 0.25)], 0.45),
+    ([("acp", 30.3 * PERIOD, 0.25), ("acn", 90.8 * PERIOD, 0.45)], 0.45),
+])
+def test_well_forward_worst(tmp_path, spikes, worst):
+    figures = measure(ColdstartCase(spikes=spikes), tmp_path)
+    assert figures["well_forward_v"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_well_forward_below_the_well(tmp_path):
+    # the AC crest stays 0.1 V under VDDC
+    figures = measure(ColdstartCase(), tmp_path)
+    assert figures["well_forward_v"] == pytest.approx(-0.1, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Command line and broken records
+# ----------------------------------------------------------------------------
+
 def test_cli(tmp_path, run_cli, parse_figures):
     case   = ColdstartCase(final=0.9)
-    result = run_cli("meas.coldstart", case.write(tmp_path / "coldstart.dat"))
+    result = run_cli("meas.coldstart", case.write(tmp_path / "coldstart.dat"),
+                     "--frequency", FREQUENCY)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0] == "t_1v0_us = nan"
 
     printed = parse_figures(result.stdout)
     assert list(printed) == list(coldstart.FIGURES)
-    assert printed["takeover_vcc_v"] == pytest.approx(float(case.vcc_at(200e-6)), abs=1e-3)
+    assert printed["takeover_vcc_v"] == pytest.approx(case.vcc_mean(40), abs=1e-4)
 
 
 @pytest.mark.parametrize("kind", ["missing_column", "non_numeric", "nan_value", "truncated_row",
@@ -73,8 +117,8 @@ def test_cli(tmp_path, run_cli, parse_figures):
 def test_garbled_record_is_refused(tmp_path, capsys, kind):
     path = garble(ColdstartCase().write(tmp_path / "coldstart.dat"), kind)
     with pytest.raises(WaveformError):
-        coldstart.measure_file(path)
-    assert coldstart.main([str(path)]) != 0
+        coldstart.measure_file(path, FREQUENCY)
+    assert coldstart.main([str(path), "--frequency", str(FREQUENCY)]) != 0
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("meas.coldstart: ")
@@ -83,7 +127,7 @@ def test_garbled_record_is_refused(tmp_path, capsys, kind):
 
 def test_garbled_record_fails_the_command(tmp_path, run_cli):
     path   = garble(ColdstartCase().write(tmp_path / "coldstart.dat"), "missing_column")
-    result = run_cli("meas.coldstart", path)
+    result = run_cli("meas.coldstart", path, "--frequency", FREQUENCY)
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("meas.coldstart: ")
@@ -92,5 +136,6 @@ def test_garbled_record_fails_the_command(tmp_path, run_cli):
 
 def test_missing_file_is_refused(tmp_path, run_cli):
     with pytest.raises(WaveformError):
-        coldstart.measure_file(tmp_path / "absent.dat")
-    assert run_cli("meas.coldstart", tmp_path / "absent.dat").returncode != 0
+        coldstart.measure_file(tmp_path / "absent.dat", FREQUENCY)
+    assert run_cli("meas.coldstart", tmp_path / "absent.dat",
+                   "--frequency", FREQUENCY).returncode != 0

@@ -4,10 +4,12 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from cases.waveforms import FREQUENCY, PERIOD, RectifyCase
 from meas import rectify
+from meas.waveform import split_integral
 
 DELAY_TOL_NS = 0.1
 
@@ -90,6 +92,28 @@ def test_reverse_charge_worst_period(tmp_path, switch, period):
     assert figures["reverse_charge_pct"] == pytest.approx(6.0, rel=0.01)
 
 
+def test_midpoints_cancel_step_to_step_ringing():
+    # 50 uA that changes sign at every 0.5 ns step for 20 ns, on top of a
+    # 10 ns reverse lobe of 0.1 pC
+    time    = np.arange(0, 40e-9, 0.5e-9)
+    lobe    = 20e-6 * np.clip(1 - np.abs(time - 10e-9) / 5e-9, 0, None)
+    ringing = 50e-6 * (-1.0) ** np.arange(time.size) * (time > 20e-9)
+    forward, backward = split_integral(*rectify._midpoints(time, -lobe + ringing))
+    assert backward == pytest.approx(0.1e-12, rel=0.03)
+    assert forward == pytest.approx(0.0, abs=1e-16)
+
+    # the same record split sample by sample counts the ringing both ways
+    forward, backward = split_integral(time, -lobe + ringing)
+    assert backward > 0.3e-12
+
+
+def test_reverse_charge_with_ringing_keeps_its_order(tmp_path):
+    ringing = RectifyCase(reverse_pct={"p": 2.0, "n": 1.0}, ringing=50e-6)
+    quiet   = RectifyCase(reverse_pct={"p": 2.0, "n": 1.0})
+    assert (measure(ringing, tmp_path)["reverse_charge_pct"]
+            < 1.3 * measure(quiet, tmp_path)["reverse_charge_pct"])
+
+
 def test_low_hs_share_has_no_reverse_charge(tmp_path):
     figures = measure(RectifyCase(hs_share=0.4, reverse_pct={"p": 3.0, "n": 3.0}), tmp_path)
     assert figures["hs_share_pct"] == pytest.approx(40.0, rel=0.01)
@@ -126,6 +150,14 @@ def test_turnoff_delay_worst(tmp_path, turnoff, worst):
 def test_turnoff_delay_early_opening_is_signed(tmp_path, turnoff, worst):
     figures = measure(RectifyCase(turnoff_ns=turnoff), tmp_path)
     assert figures["turnoff_delay_ns"] == pytest.approx(worst, abs=DELAY_TOL_NS)
+
+
+def test_turnoff_delay_ignores_a_tap_kick_at_turn_on(tmp_path):
+    # the gate edge pulls the tap below VCC just after turn-on in period 10
+    rise, _ = RectifyCase().sense_times("p", 10)
+    case    = RectifyCase(turnoff_ns={"p": 4.0, "n": 2.0}, dips=[("sp", rise + 4e-9, 0.5)])
+    figures = measure(case, tmp_path)
+    assert figures["turnoff_delay_ns"] == pytest.approx(4.0, abs=DELAY_TOL_NS)
 
 
 @pytest.mark.parametrize("turnon, worst", [
@@ -185,6 +217,21 @@ def test_vmax_device_worst(tmp_path, spikes, worst):
     case    = RectifyCase(spikes=spikes + [("acp", 2 * PERIOD, 3.5)])
     figures = measure(case, tmp_path)
     assert figures["vmax_device_v"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("spikes, worst", [
+    ([("acp", 10 * PERIOD, 2.0), ("acn", 14 * PERIOD, 1.7)], 0.8),
+    ([("acp", 10 * PERIOD, 1.7), ("acn", 14 * PERIOD, 2.0)], 0.8),
+    ([("vcc", 12 * PERIOD, 1.5)], 0.3),
+])
+def test_well_forward_worst(tmp_path, spikes, worst):
+    # at whole periods both AC nodes sit at 0 V and the well at VCC = 1.2 V
+    figures = measure(RectifyCase(spikes=spikes), tmp_path)
+    assert figures["well_forward_v"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_well_forward_is_zero_with_the_well_on_top(tmp_path):
+    assert measure(RectifyCase(), tmp_path)["well_forward_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_vmax_device_counts_ground(tmp_path):

@@ -14,7 +14,7 @@ OMEGA     = 2 * math.pi * FREQUENCY
 RECTIFY_COLUMNS = ("time", "acp", "acn", "sp", "sn", "vcc", "vddc", "gp", "gn", "vb",
                    "ipzt", "iload", "istore", "ihsp", "ihsn",
                    "ivddc", "ivcc", "isp", "isn", "ien")
-COLDSTART_COLUMNS = ("time", "vcc", "vddc", "gp", "gn")
+COLDSTART_COLUMNS = ("time", "vcc", "vddc", "acp", "acn", "ihsp", "ihsn")
 
 GATE_EDGE      = 1.0e-9      # full swing time of a gate edge
 PULSE_GAP      = 4.0e-9      # off time between split gate pulses
@@ -123,6 +123,8 @@ class RectifyCase:
                                                          "isp": 0.3e-6, "isn": 0.2e-6,
                                                          "ien": 0.05e-6})
     spikes:       list  = field(default_factory=list)   # (node, time, peak volts)
+    dips:         list  = field(default_factory=list)   # (node, time, depth volts)
+    ringing:      float = 0.0       # step-to-step alternation after each lobe, A
 
     @property
     def stop(self):
@@ -168,7 +170,7 @@ class RectifyCase:
                 corners += [start, end, end + REVERSE_WIDTH / 2, end + REVERSE_WIDTH]
             for period in range(self.periods):
                 events += self.sense_times(switch, period)
-        for _, centre, _ in self.spikes:
+        for _, centre, _ in self.spikes + self.dips:
             corners += [centre - SPIKE_HALF, centre, centre + SPIKE_HALF]
         events += list(np.arange(2 * self.periods + 1) * PERIOD / 2)
         time = time_base(self.stop, corners, events)
@@ -196,6 +198,10 @@ class RectifyCase:
                 current[inside] += peak * np.sin(math.pi * (time[inside] - start) / LOBE_WIDTH)
                 current -= reverse_peak * triangle(time, end + REVERSE_WIDTH / 2,
                                                    REVERSE_WIDTH / 2)
+                after    = (time > end + REVERSE_WIDTH) & (time < end + 3 * REVERSE_WIDTH)
+                envelope = triangle(time[after], end + 2 * REVERSE_WIDTH, REVERSE_WIDTH)
+                current[after] += (self.ringing * envelope
+                                   * (-1.0) ** np.arange(np.count_nonzero(after)))
             currents[switch] = current
 
         columns = {
@@ -217,6 +223,10 @@ class RectifyCase:
             merge = np.maximum if peak > 0 else np.minimum
             columns[node] = merge(columns[node], shape)
 
+        # dips below the node's own level
+        for node, centre, depth in self.dips:
+            columns[node] = columns[node] - depth * triangle(time, centre, SPIKE_HALF)
+
         return {name: columns[name] for name in RECTIFY_COLUMNS}
 
     def write(self, path):
@@ -229,17 +239,26 @@ class RectifyCase:
 
 @dataclass
 class ColdstartCase:
-    """VCC charging exponentially, with gates that wake and then pulse."""
+    """VCC charging exponentially while the high-side switches take over.
 
-    stop:      float = 500e-6
-    final:     float = 1.5       # VCC the charge tends to
-    tau:       float = 150e-6
-    wake:      dict  = field(default_factory=lambda: {"gp": 10e-6, "gn": 15e-6})
-    first_on:  dict  = field(default_factory=lambda: {"gp": 200e-6, "gn": 230e-6})
-    glitch:    float = 20e-6     # a gp dip while VDDC is still below 0.3 V
-    edge:      float = 0.1e-6
-    pulse:     float = 2e-6
-    spacing:   float = 10e-6
+    From forward_from[switch] on, each period carries one forward lobe of
+    lobe_charge on that switch. extra holds (switch, period, charge) lobes
+    added on top, negative for reverse charge.
+    """
+
+    periods:      int   = 160
+    final:        float = 1.5       # VCC the charge tends to
+    tau:          float = 15e-6
+    headroom:     float = 0.3       # VDDC above VCC
+    crest:        float = 0.2       # AC crest above VCC
+    forward_from: dict  = field(default_factory=lambda: {"p": 40, "n": 41})
+    lobe_charge:  float = 5e-12
+    extra:        list  = field(default_factory=list)
+    spikes:       list  = field(default_factory=list)   # (node, time, volts above VDDC)
+
+    @property
+    def stop(self):
+        return self.periods * PERIOD
 
     def vcc_at(self, time):
         return self.final * (1.0 - np.exp(-np.asarray(time) / self.tau))
@@ -247,27 +266,41 @@ class ColdstartCase:
     def vcc_crossing(self, level):
         return -self.tau * math.log(1.0 - level / self.final)
 
-    def gate_pulses(self, gate):
-        starts = np.arange(self.first_on[gate], self.stop - self.pulse, self.spacing)
-        return [(on, on + self.pulse) for on in starts]
+    def vcc_mean(self, period):
+        first, last = period * PERIOD, (period + 1) * PERIOD
+        decay = self.tau * (math.exp(-first / self.tau) - math.exp(-last / self.tau))
+        return self.final * (1.0 - decay / PERIOD)
+
+    def lobe(self, time, switch, period, charge):
+        # half sine over the middle of the switch's half period
+        start = period * PERIOD + PERIOD / 8 + (PERIOD / 2 if switch == "n" else 0.0)
+        inside = (time >= start) & (time <= start + LOBE_WIDTH)
+        shape  = np.zeros_like(time)
+        shape[inside] = np.sin(math.pi * (time[inside] - start) / LOBE_WIDTH)
+        return charge * math.pi / (2 * LOBE_WIDTH) * shape
 
     def columns(self):
-        corners = [self.stop]
-        for gate in ("gp", "gn"):
-            corners += pulse_corners(self.gate_pulses(gate), self.edge)
-            corners += [self.wake[gate], self.wake[gate] + self.edge]
-        corners += pulse_corners([(self.glitch, self.glitch + self.pulse)], self.edge)
-        time = time_base(self.stop, corners, step=(0.05e-6, 0.4e-6), refine=np.array([]))
+        corners = [self.stop] + [centre + shift for _, centre, _ in self.spikes
+                                 for shift in (-SPIKE_HALF, 0.0, SPIKE_HALF)]
+        time    = time_base(self.stop, corners, step=(0.5e-9, 2.0e-9))
 
-        vcc     = self.vcc_at(time)
-        columns = {"time": time, "vcc": vcc, "vddc": vcc.copy()}
-        for gate in ("gp", "gn"):
-            # gate held at zero until its driver wakes, then high between pulses
-            awake  = np.clip((time - self.wake[gate]) / self.edge, 0.0, 1.0)
-            pulses = self.gate_pulses(gate)
-            if gate == "gp":
-                pulses = [(self.glitch, self.glitch + self.pulse)] + pulses
-            columns[gate] = vcc * awake * (1.0 - pulse_train(time, pulses, self.edge))
+        vcc   = self.vcc_at(time)
+        vddc  = vcc + self.headroom
+        vac   = (vcc + self.crest) * np.sin(OMEGA * time)
+        nodes = {"acp": np.maximum(vac, 0.0), "acn": np.maximum(-vac, 0.0)}
+        for node, centre, volts in self.spikes:
+            level = np.interp(centre, time, vddc) + volts
+            nodes[node] = np.maximum(nodes[node], level * triangle(time, centre, SPIKE_HALF))
+
+        currents = {"p": np.zeros_like(time), "n": np.zeros_like(time)}
+        for switch, first in self.forward_from.items():
+            for period in range(first, self.periods):
+                currents[switch] += self.lobe(time, switch, period, self.lobe_charge)
+        for switch, period, charge in self.extra:
+            currents[switch] += self.lobe(time, switch, period, charge)
+
+        columns = {"time": time, "vcc": vcc, "vddc": vddc, **nodes,
+                   "ihsp": currents["p"], "ihsn": currents["n"]}
         return {name: columns[name] for name in COLDSTART_COLUMNS}
 
     def write(self, path):
