@@ -43,5 +43,26 @@ check: test layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# crossings of the specification's ranges on the schematic, outside CI and
+# two simulations at a time; each entry is folder:corner:samples:benches
+CROSSINGS := ss_hot:ss_hot:0:rectify,cmp,coldstart \
+             ff_cold:ff_cold:0:rectify,cmp,coldstart \
+             ff_hot_rc_high:ff_hot_rc_high:0:rectify,cmp \
+             ss_cold_rc_low:ss_cold_rc_low:0:rectify,cmp \
+             enable_fall:ff_hot:0:enable_fall \
+             enable_cycle:tt:0:enable_cycle \
+             silence:ss_cold:0:silence \
+             mismatch:ss_cold:30:rectify
+
+.PHONY: crossings
+crossings:
+	@status=0; for entry in $(CROSSINGS); do \
+	  set -- $$(echo $$entry | tr ':,' '  '); \
+	  folder=$$1; corner=$$2; samples=$$3; shift 3; \
+	  $(SIGNOFF) sim bench/crossings.toml $$* --corner $$corner --schematic \
+	    --samples $$samples -j 2 --out build/crossings/$$folder || status=1; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build

@@ -60,19 +60,27 @@ wrdata {COLDSTART_WAVE} {names}
 # Passive plateau
 # ----------------------------------------------------------------------------
 
-def plateau(settings, amplitude, state, start_vcc, periods, index):
-    """EN on VSS and VCC from start_vcc, written as rectify columns and the plate's state."""
+def node_columns(nodes):
+    """Column names under which the plateau records the inner nodes."""
+    return {f"node{number}": f"v({node})" for number, node in enumerate(nodes)}
+
+
+def plateau(settings, amplitude, state, start_vcc, periods, index, nodes=()):
+    """EN on VSS and VCC from start_vcc, written as rectify columns, the plate's state and the inner nodes."""
     # only the window and one period before it are kept
     frequency = settings["frequency"]
     stop      = periods / frequency
     kept      = (periods - drive.WINDOW_PERIODS - 1) / frequency
-    vectors   = drive.VECTORS | PLATE_VECTORS
+    vectors   = drive.VECTORS | PLATE_VECTORS | node_columns(nodes)
     lets      = "\n".join(f"let {name} = {expression}" for name, expression in vectors.items())
     names     = " ".join(vectors)
+    saves     = "\n".join(f".save v({node})" for node in nodes)
     return f"""* passive plateau transient {index} at {settings['corner']}, drive {amplitude:.6g} V
 {drive.placement(settings, amplitude, state, enable="0")}
 .ic v(vcc)={start_vcc:.9g}
+{drive.carried(state)}
 {drive.PROBES}
+{saves}
 
 .control
 set num_threads=1
@@ -86,8 +94,8 @@ wrdata plateau{index}.txt {names}
 """
 
 
-def plate_state(waveform, state, frequency):
-    """Plate state at the terminal's last rising zero, with its phase."""
+def plate_state(waveform, state, frequency, nodes=()):
+    """Plate state and inner nodes at the terminal's last rising zero, with its phase."""
     # A run of whole periods that starts on a rising zero ends on the next,
     # where ngspice's find at= can land just past the record. Take the last
     # rise a quarter period clear of the end instead.
@@ -99,8 +107,11 @@ def plate_state(waveform, state, frequency):
 
     moment = rises[-1]
     phase  = (state["phase"] + 360 * frequency * moment) % 360
+    columns = node_columns(nodes)
     return {
         "phase":   phase,
         "current": float(np.interp(moment, time, waveform["plate_current"])),
         "voltage": float(np.interp(moment, time, waveform["plate_voltage"])),
+        "nodes":   {node: float(np.interp(moment, time, waveform[column]))
+                    for column, node in zip(columns, nodes)},
     }

@@ -23,6 +23,7 @@ WINDOW_PERIODS  = 20
 TAIL_PERIODS    = 4
 STEP_NS         = 0.5
 PULSELESS_STEP  = 1.15
+COLLAPSED_SHARE = 0.8
 FIRST_GUESS_PCE = 0.75
 
 VECTORS = {
@@ -296,8 +297,10 @@ def search(settings):
               f"gate pulses {figures['gate_pulses_max']:g}",
               file=sys.stderr)
 
-        if figures["gate_pulses_max"] == 0:
-            # off the active branch, so the point is not used for the secant
+        # A transient whose gates stop, or whose VCC collapses toward the
+        # passive plateau, left the active branch. It is kept out of the
+        # secant, and its dead comparators are not carried on.
+        if figures["gate_pulses_max"] == 0 or heading < COLLAPSED_SHARE * target:
             passive.append(amplitude)
         else:
             if rectify.settled(figures, target):

@@ -62,9 +62,11 @@ first cut.
      - Nothing ran the transistors at VCC 1.8 V, where turn-on delay and
        the passive crest can exceed the 01v8 rating of 1.95 V.
      - serious
-     - rectify prints vmax_device_v at every point it runs.
-     - Not yet. The own rows at each corner's own VCC and the EN-low
-       crossing at the 1.8 V drive are still to be added.
+     - rectify prints vmax_device_v at every point it runs, and the own
+       row vmax_device holds it at each corner's own VCC.
+     - vmax_device at every corner. The EN-low crossing at the 1.8 V drive
+       misses (2.37 V after EN falls, 2.03 V settled) and stands in
+       signoff/pending.
    * - R5
      - The CI time budget was 3 to 10 times short.
      - serious
@@ -133,3 +135,199 @@ first cut.
      - The model's block benches will give the diode I-V and the lowest
        switching VCC, with "no switching" a defined state.
      - Not yet. The behavioural model is not built.
+
+3. Findings on the first cut
+============================
+
+The first cut was read as netlists and waveforms, and its benches were run
+again at single corners. The table gives each finding with the fix now in
+the design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Cold start stalls at the passive plateau, 0.66 V at tt and 0.48 V
+       at ss_cold, where the control path supplied from VCC is about 110 ns
+       late.
+     - serious
+     - VDDC is a rail of its own, charged from each AC crest through a
+       pfet gated by VCC and held on 10 pF, so the control runs at 0.8 to
+       1 V from a VCC of 0.1 V. Design notes 9 and 10.
+     - cold_start row, coldstart at every corner.
+   * - R15
+     - The shared well VB fights itself, and a p+ node on ACP sits up to
+       0.5 V above its well.
+     - minor
+     - The wells of the switches and the cold path are the held rail VDDC,
+       which sits at or above every AC crest during a start and within the
+       switch drop of VCC under drive.
+     - Own rows well_forward and well_forward_start, at most 0.6 V at tt
+       and ff_hot, printed at ss_cold. Guard rings round the switches in
+       the layout.
+   * - R16
+     - In a latched silence one AC node rests at VCC and keeps its
+       comparator biased, 15.4 uA at ff_hot.
+     - serious
+     - H is charged only while S stands a pfet threshold above VCC or while
+       the switch conducts. A 1.4x lead and a raised NAND trip keep the
+       switch open with S at VCC. Design note 11.
+     - idle at every corner from a stopped burst and both latched states,
+       idle_current and the own row idle_every_corner (100 nA).
+   * - R17
+     - Turn-off lateness moves with the corner, 15.6 ns at ss_cold and
+       48.8 ns at ff_hot, 1.8 V.
+     - serious
+     - Tail doubled, NAND trip raised toward the reference level, lead
+       1.4x, hysteresis sink 4x. Met on the schematic; the extracted core
+       still opens 11.3 ns late with 8.9% reverse charge at ss_cold, 1.0 V.
+       Five attempts are recorded in design notes 8 and 14, and both rows
+       stand in signoff/pending.
+     - reverse_charge and turnoff_delay at ss_cold; own rows at each
+       corner's own VCC (PCE, reverse charge, turn-off delay); cmp rows.
+   * - R18
+     - The reverse charge depends on integration, 1.3% against 2.2% on the
+       same samples.
+     - minor
+     - The measurement averages adjacent samples, which cancels the
+       trapezoidal rule's alternation. The spread over step and method
+       fell from 0.57 to 0.11 points. Design note 12.
+     - Convergence runs at tt and ss_cold, and the measurement test with
+       step-to-step ringing.
+   * - R19
+     - The benches rewrote the top level's wiring.
+     - minor
+     - The rectify and coldstart benches lift the body of lapzrect out of
+       its file, and the idle bench places lapzrect itself.
+     - Every bench.
+
+4. Findings on the revised plan
+===============================
+
+One reviewer read the specification and the revised plan, with VDDC taken
+from the highest node. Each finding binds the rail that was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - EN tied to VCC reads as a mid level in the VDDC domain at the
+       ss_cold plateau.
+     - serious
+     - Each comparator reads EN with an inverter ratioed about 3000:1
+       (pull-up two 0.42/8 pfets in series, pull-down 12/0.15), whose
+       pull-up is off once VDDC settles at VCC.
+     - coldstart at every corner with EN tied to VCC. The EN crossings.
+   * - R21
+     - A held VDDC sags below VCC in a latched silence and opens the
+       switches.
+     - serious
+     - A 0.42/8 pfet from VCC ties VDDC to VCC in silence.
+     - idle from both latched states, which start with VDDC at VCC.
+   * - R22
+     - With VDDC above VCC the off switches no longer conduct as diodes,
+       so the passive plateau falls.
+     - minor
+     - Counted. The control works from a VCC of about 0.1 V, far below
+       the plateau.
+     - coldstart passive_plateau_v and takeover_vcc_v.
+   * - R23
+     - EN falling under the drive that settles 1.8 V lifts the crest
+       above the 1.95 V rating for about 2 us.
+     - serious
+     - No change. The fall is a crossing run with its device voltage over
+       the whole transient.
+     - The EN crossing at the 1.8 V drive (crossing record).
+
+5. Findings on the rail and comparator revision
+===============================================
+
+A fresh reviewer read only the specification and the revised plan for the
+held rail, the EN reader, the comparator bias and its output stage (then with
+a held-state latch), worked cases by hand and stopped at five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - After a silence with the store charged, the open-circuit crest is
+       only about 1.15 times VCC, short of VCC plus a pfet threshold, so the
+       comparator bias cannot restart until the store has decayed (about
+       6 us at tt, 16 us at ss_cold). The same fault stopped the drive
+       search at ss_cold, 1.0 V.
+     - serious
+     - Still open for the silence. A wake taken from the opposite node's
+       swing through a MIM was tried; its blocking diode dropped 0.6 V and
+       it did not start at ss_cold. The drive search carries the inner
+       nodes between transients (design note 10).
+     - The silence and restart crossing at the 1.0 V drive at ss_cold: after
+       10 us VCC had fallen to 0.63 V and recovered in 11 us. A shorter
+       silence, which leaves VCC near 1.0 V, was not run. Listed in
+       signoff/pending.
+   * - N2
+     - The EN reader, then ratioed 0.42/4 against 4/0.15, reads EN at VCC
+       as low at the ss_cold plateau.
+     - serious
+     - Ratio raised about 12 times, to the inverter of R20.
+     - coldstart at ss_cold with EN tied to VCC.
+   * - N3
+     - An early opening at tt and ff_hot moves the lobe's end through the
+       cold-path diode, and untrimmed offset adds to it; PCE may fall
+       below 65%.
+     - serious
+     - Measured rather than changed. On the extracted core the opening is
+       5 ns early at tt and 16 ns early at ff_hot, 1.8 V, and PCE is 80%
+       and 75% there; 30 mismatch samples at tt are judged by
+       pce_mismatch.
+     - pce, pce_mismatch and the own PCE row at each corner's own VCC.
+   * - N4
+     - The held-state latch's kick can re-close the switch in the same
+       half cycle.
+     - serious
+     - The latch was removed (design note 8, attempt 3). A 4x hysteresis
+       sink holds the switch open after each opening.
+     - gate_pulses at every corner's own VCC.
+   * - N5
+     - The plan counts one inversion after the NAND, so the gate would be
+       low while S is below VCC.
+     - wrong
+     - The comparator has an output inverter after the NAND, which the
+       plan left out. B high closes the switch.
+     - rectify at every corner.
+
+6. Cases of the second plan review
+==================================
+
+One case was sent from a second reading of the plan. It held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - Failing case
+     - Outcome
+   * - 1
+     - The idle bench settles in a balanced state that a real silence does
+       not keep, so a comparator biased by a latched AC node is never seen.
+     - Fixed. The idle bench starts from a stopped burst and from both
+       latched states, runs 60 s until both AC nodes are constant, and the
+       locked row takes the worst (R16).

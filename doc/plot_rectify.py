@@ -37,7 +37,7 @@ def main(path, output):
     currents.set_xlabel("ns")
     currents.legend(ncol=2, fontsize=8, loc="upper right")
 
-    figure.suptitle("lapzrect rectify at tt, VCC settled at 1.2 V (schematic)", fontsize=10)
+    figure.suptitle("lapzrect rectify at tt, VCC settled at 1.2 V (extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -36,16 +36,17 @@ XM1    A    A    VCC  VCC  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.3
 XM2    B    A    S    S    sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 XM3    A    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 1.4x the reference sink, so B falls while S is still about 8 mV above
-* VCC. This lead covers the comparator and driver delay at ss_cold, and it
-* keeps the switch open when S rests at VCC in silence.
+* VCC. This lead keeps the switch open when S rests at VCC in silence, and
+* a larger one closes the switch twice in a half cycle at ff_hot.
 XM4    B    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.8  l=2    ad=0.81  as=0.81  pd=6.18  ps=6.18
 
 * ----------------------------------------------------------------------------
 * Hold after opening
 * ----------------------------------------------------------------------------
-* While the switch is off a second sink of 1.5x loads B, which raises the
-* turn-on threshold by about 30 mV. The turn-off kick of the switch lifts S
-* by up to 22 mV and cannot close it again.
+* While the switch is off a second sink of 4x loads B, which raises the
+* turn-on threshold by about 45 mV. After an early opening the plate lifts S
+* above VCC again, and a 1.5x sink let the switch close twice in a half
+* cycle at ff_hot.
 
 XMX    HX   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMXS   B    BN   HX   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58

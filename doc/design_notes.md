@@ -43,7 +43,7 @@ about 1 V of Vsg, which leaves the sinks no headroom at VCC 1.0 V. The pair
 now uses L 0.15 um and W 8 um. Leakage sets the other lengths: pfet
 off-current at Vgs = 0 and 1.2 V is 76 pA/um at L 0.15 um and 2.6 pA/um at
 0.18 um (tt, 27 C), so every pfet that is off at idle has L 0.18 um. The
-schematic idle current at tt is 0.05 nA (`bench/idle.sp`).
+schematic idle current at tt was 0.05 nA (the first cut's idle deck).
 
 ## 5. Integration of the measured currents
 
@@ -80,47 +80,118 @@ VCC fell to 0.46 V (the bistability of finding R9). Such a point is kept out
 of the secant, and the next drive is bisected between it and the lowest active
 point. The search then settles in five transients.
 
-## 8. Late turn-off at ss_cold, 1.0 V, and at ff_hot (open)
+## 8. Late turn-off at ss_cold, 1.0 V, and at ff_hot
 
-At ss_cold with VCC settled at 1.0 V the schematic turns off 15.6 ns after SP
-falls through VCC, and reverse charge is 15.7% of forward charge, against
-limits of 10 ns and 5%. At the same corner with VCC at 1.2 V the figures are
-7.0 ns and 4.5%. Before the driver was widened for cold start (note 9) they
-were 13.6 ns and 12.8% at 1.0 V. The tail current is set by (H - Vgs)/R, and
-at 1.0 V and 0 C the mirror's Vgs of about 0.7 V leaves it near 0.45 uA, half
-of its value at tt. At ff_hot the switch turns off 18.4 ns late with VCC at
-1.2 V (24.4% reverse charge) and 48.8 ns late at 1.8 V (84%, PCE 58.1%),
-although no row binds there. At ff_hot the first stage's gain falls to about
-6, and its output B rests at the reference gate voltage A (0.78 V at 1.2 V)
-when S equals VCC, while the NAND that follows switches near half of VDDC, so B
-must fall by a further 30 mV of input, and more at 1.8 V.
+The first cut turned off 15.6 ns after SP fell through VCC at ss_cold with
+VCC at 1.0 V (15.7% reverse charge), and 18.4 ns and 48.8 ns late at ff_hot
+with VCC at 1.2 and 1.8 V. Two causes were found. At ss_cold the first-stage
+output B must slew from about VCC down to the NAND's trip point on the
+difference of two sink currents of about 0.5 uA, and the tail set by
+(H - Vgs)/600 kOhm is smallest there. At ff_hot the first stage's gain falls
+to about 6, B rests near the reference level A (VCC minus one pfet Vsg, 1.35 V
+at 1.8 V) when S equals VCC, and the NAND trips near half of VDDC, so S must
+fall a further 40 to 75 mV below VCC.
 
-Attempt 1 added a second stage, a copy of the reference branch (M5 and M6),
-so that the output switched where B crossed A. With the 1 uA stage current its
-output took 10 ns to fall at turn-on and 5 ns to rise at turn-off. At tt the
-turn-on delay went from 6.2 to 14.9 ns, the turn-off delay from 0.2 to 6.7 ns
-and PCE from 86.8% to 78.7%, so it was taken out. The next attempt is a tail
-that depends less on VCC together with a first stage of higher output
-resistance.
+The attempts below were all run as `signoff sim signoff/lapzrect.toml
+rectify` on the schematic at the corner named.
 
-## 9. Cold start stalls at tt and ss_cold (open)
+| attempt | change | result | kept |
+|---|---|---|---|
+| 1 | second stage, a copy of the reference branch at 1 uA | tt turn-on 14.9 ns, PCE 78.7% | no |
+| 2 | second stage as a replica of XM1 against a mirrored sink, tail doubled (300 kOhm), pair 4/0.15 | tt PCE 78.1%, turn-off -9.4 ns; ff_hot 2 to 4 gate pulses per half cycle and 41.6 uA of control current at 1.8 V | no |
+| 3 | NAND skewed to trip at A (pfet 2/0.15, nfet 0.42/2), a held-state latch instead of the hysteresis sink | tt turn-off -22 ns, PCE 81.1%; ff_hot 3 gate pulses per half cycle and 49 uA at 1.8 V, because the 2 um B-input pfet conducts against the nfet while B crosses mid-rail | no |
+| 4 | tail doubled (300 kOhm), NAND trip raised moderately (nfet 0.42/2), lead 1.4x, hysteresis sink 4x | schematic, ss_cold 1.0 V: 7.4 ns, 3.6%; ff_hot 1.8 V: -14.0 ns, 1.6%, one pulse per half cycle; tt -14.8 ns, PCE 81.7%. Extracted, ss_cold 1.0 V: 11.3 ns, 8.9% | yes |
+| 5 | lead raised to 2x for the extracted core | extracted, ff_hot 1.2 V: two gate pulses per half cycle, 5.6% reverse charge; ff_hot 1.8 V: four pulses; the ss_cold 1.0 V search fell onto the passive branch | no |
 
-From rest at the drive that settles 1.2 V, VCC reaches 1.0 V in 4.2 us at
-ff_hot but holds at 0.64 V at tt and 0.48 V at ss_cold for the whole 600 us
-(`bench/coldstart`, schematic). These are the passive plateaus with EN low,
-0.66 V and 0.48 V, so the active path never takes over. At tt with VCC at
-0.64 V the comparator decides in time, but its output needs 70 ns to rise
-through the NAND's series pull-down and the 1 um output pfet, and the gate
-pulse arrives about 110 ns late, while ACP is low. Below about 0.45 V the
-comparator's reference collapses and the gates pulse while ACP is below VCC,
-which the small gate drive keeps to about 0.02 pC of reverse charge per
-period. Widening the driver's stage-2 pull-up from 3 to 12 um and the
-comparator's output stage to 3 um let the pulse through the driver, but the
-chain is still too slow near the threshold of L 0.18 um pfets. This is the
-first attempt of three. Takeover needs either a logic path that works at
-0.55 V (tt) and 0.38 V (ss_cold), or a passive path with a lower drop than
-the 0.7 to 0.9 V of a pfet diode, and the next attempt will weigh both.
+The kept design opens early at tt and ff_hot. The early opening costs about
+5 points of PCE at tt against the first cut (81.7% against 86.5% on the
+schematic) because the last 15 ns of each lobe pass through the cold-path
+diode, but no row binds there. On the schematic it holds the ss_cold rows;
+on the extracted core it does not (note 14), and the larger lead that would
+hold them closes the switch twice in a half cycle at ff_hot. The rows
+reverse_charge and turnoff_delay therefore stand in `signoff/pending` with
+these five attempts and the best extracted figures. A raised NAND trip without the
+wider hysteresis sink (attempt 4 with a 1.5x sink) closed the switch twice in
+a half cycle at ff_hot, because the plate lifts S above VCC again after an
+early opening; the 4x sink raises the re-closing threshold by about 45 mV.
 
-Note also that takeover_vcc_v, the VCC at the first gate pulse, reads 0.30 V
-at tt because of the early wrong-time pulses, so plateau_margin_v overstates
-the margin where start-up stalls.
+## 9. Cold start stalls at tt and ss_cold
+
+From rest at the drive that settles 1.2 V, the first cut reached 1.0 V only
+at ff_hot and held at its passive plateau at tt (0.66 V) and ss_cold
+(0.48 V), where the control path supplied from VCC was about 110 ns late.
+Attempt 1 (the first cut) widened the driver's pull-ups. Attempt 2 gave the
+comparators and drivers their own rail, VDDC, held on a 10 pF MIM and charged
+from each AC crest through a pfet gated by VCC (`ip/lapzrect_cold.spice`).
+During a start VDDC sits near VCC plus one pfet threshold, 0.8 to 1 V, while
+VCC is still 0.1 V, and the gates pulse from there on. A first run with this
+rail reached 1.0 V in 4.4 us at tt and 6.1 us at ss_cold (schematic, EN tied to
+VDDC), and `signoff sim ... coldstart --corner ss_cold` reached it in 6.7 us
+with EN tied to VCC. Under drive the switch gates also close two replica
+pfets from each AC node to VDDC, so VDDC follows VCC within a few tens of mV,
+and a 0.5 MOhm pfet ties VDDC to VCC in silence.
+
+## 10. Drive search with cold comparators
+
+With the comparator bias started only by a crest a pfet threshold above VCC
+(note 11), the drive search at ss_cold, 1.0 V, failed: every transient
+started with the comparators unbiased and the store at 1.0 V, the passive
+crest stayed 0.28 V above VCC, H never charged, and VCC fell to the passive
+branch (0.47 to 0.52 V) in four of six transients. The search now reads the
+inner nodes of the rectifier from an operating point and starts every
+transient after the first with them where the last active transient crossed
+zero, so the comparators hold their bias from the first period. The same
+search then settles in four transients. The restart after a real silence
+keeps this weakness (finding N1 of the design review record). In the
+crossing run of 10 us of silence at ss_cold VCC first fell to 0.63 V and
+then recovered in 11 us; a shorter silence was not run.
+
+## 11. Comparator biased by a latched silence
+
+With no drive the low-side pair latches on leakage. At ff_hot one AC node
+stays at VCC, and the first cut's hold node H, charged from S through a
+diode, kept that comparator biased: 15.4 uA from VCC (`bench/idle`). H is now
+charged only through a pfet gated by VCC, which conducts while S is a
+threshold above VCC, and through the pass pfet while the switch conducts.
+That still failed at ff_hot with VCC at 1.8 V: with S resting at VCC the
+drain-induced barrier lowering of the short XM2 held B at 1.19 V, above the
+NAND's trip, so the switch stayed closed and its pass pfet kept H at VCC
+(24 uA). A weaker NAND pull-down (0.42/2) and a 1.4x lead release it: the
+same start reads 13 nA at ff_hot and 0.07 nA at tt.
+
+## 12. Integration of the reverse charge
+
+The reverse charge was checked for convergence on the last transient of the
+searches at tt and ss_cold (VCC 1.2 and 1.0 V), run again with a quarter of
+the 0.5 ns step and with Gear integration. At tt the 0.5 ns damped
+trapezoidal run read 0.75% against 0.18 to 0.22% for the refined runs, a
+spread of 0.57 points, because the switch current changes sign at every step
+for about 20 ns after it opens. At ss_cold it read 3.24% against 3.04 to
+3.12%. The measurement now averages adjacent samples before it splits the
+current into forward and reverse charge, which cancels the step-to-step
+alternation. The same records then read 0.10 to 0.15% at tt and 2.96 to
+3.07% at ss_cold, a spread of 0.11 points.
+
+## 13. Silence transient that could not take its first step
+
+The idle bench's silence ran with a step limit of 1 s. A latched start at
+ff_hot then stopped at 10 ps with "timestep too small" on the comparator's
+hysteresis node. The step limit is now 10 ms, which costs 13 s of CPU at
+ff_hot and gives the same currents.
+
+## 14. Turn-off delay of the drawn core
+
+The first drawing of the comparator gave its first-stage output B 21.4 fF
+of wiring, about twice the capacitance of the devices on it. B is driven by
+the difference of two sink currents near 1 uA, so the extracted core at tt
+opened the switch 7.8 ns after SP fell through VCC, against 18.5 ns early on
+the schematic, and its reverse charge rose to 6.3% (`signoff sim ...
+rectify --corner tt`, extracted). The comparator was redrawn with XM2, the
+output sink, the hold switch and the NAND input beside each other, which cut
+B to 6.1 fF and its complement BN from 19 to 5 fF. At ss_cold with VCC at
+1.0 V the extracted core still opens 11.3 ns late with 8.9% reverse charge
+(schematic 7.4 ns, 3.6%; `signoff sim signoff/lapzrect.toml rectify --corner
+ss_cold --out build/lead_x2_ss`). A 2x output sink moved the opening about
+6 ns earlier at ss_cold but closed the switch twice in a half cycle at
+ff_hot (attempt 5 of note 8), so the 1.4x sink was kept. The remaining
+6 fF on B is mostly the drain and gate metal of the devices themselves.
