@@ -224,9 +224,10 @@ The figures are computed in `meas/` from waveforms written by ngspice. The
 reverse charge averages adjacent samples before it splits the switch current,
 which cancels the step-to-step alternation of the damped trapezoidal rule;
 design note 12 gives its convergence. One extracted rectify transient of 72 periods takes about 1 to 2 minutes
-of CPU at tt. `make check` runs both configurations one after the other,
-about 45 minutes on 8 cores, over the 30 minutes that CI aims at; the 30
-mismatch searches take most of it.
+of CPU at tt. `make check` runs both configurations one after the other.
+A run of `.ci/run` on a clean clone took 36 minutes (2145 s) on 8 cores,
+over the 30 minutes that CI aims at, and the 30 mismatch searches take most
+of it.
 
 ## 6. Usage
 
