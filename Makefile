@@ -4,9 +4,10 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+IVERILOG ?= iverilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim idle cmp coldstart layout test check clean
+.PHONY: sim idle cmp coldstart layout model test check clean
 
 # rectify at tt, every figure
 sim:
@@ -30,16 +31,32 @@ layout:
 	  ../../layout/lapzrect_core.tcl > magic.log 2>&1
 	test -s build/layout/lapzrect_core.gds
 
+# real-valued model of the rectifier, run with vvp
+model:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -o build/model/lapzrect.vvp \
+	  model/lapzrect_model.sv model/lapzrect_tb.sv
+
 # measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the test command: measurement tests, the core's layout, then every
-# sign-off configuration
-check: test layout
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+# the test command: measurement tests, the core's layout and the model,
+# then every sign-off configuration. The others run beside the rectifier's,
+# because the core's is mostly single-threaded, and their logs are printed
+# after it.
+MAIN   := signoff/lapzrect.toml
+OTHERS := $(filter-out $(MAIN),$(CONFIGS))
+
+check: test layout model
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(OTHERS); do \
+	  $(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
+	$(SIGNOFF) run $(MAIN) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
@@ -63,6 +80,22 @@ crossings:
 	    --samples $$samples -j 2 --out build/crossings/$$folder || status=1; \
 	done; \
 	exit $$status
+
+# datasheet plots from the model's long record and rectify at three VCC,
+# outside CI. A row that the runs miss (rectify at 1.8 V closes a switch
+# twice) is printed and recorded, and the plots are still drawn, while a
+# run that leaves no figures fails in the plot script.
+.PHONY: record corners
+record:
+	@$(SIGNOFF) sim signoff/lapzrect.toml model --corner tt --samples 0 \
+	  --out build/record/model || echo "record: the model run missed a row, see build/record/model"
+	@$(SIGNOFF) sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.2,1.8 \
+	  --out build/record/rectify || echo "record: the rectify runs missed a row, see build/record/rectify"
+	$(PYTHON) doc/plot_record.py build/record/model/spec/model/tt build/record/rectify/spec/rectify doc
+
+# turn-off delay and reverse charge per corner, from the last full signoff run
+corners:
+	$(PYTHON) doc/plot_corners.py build/signoff/lapzrect/spec/values.csv doc/corners.png
 
 clean:
 	rm -rf build

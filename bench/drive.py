@@ -19,12 +19,15 @@ FAILURES = (WaveformError, OSError, ValueError)
 
 MAX_TRANSIENTS  = 6
 PERIODS         = 72
+CARRIED_PERIODS = 40
 WINDOW_PERIODS  = 20
 TAIL_PERIODS    = 4
 STEP_NS         = 0.5
 PULSELESS_STEP  = 1.15
 COLLAPSED_SHARE = 0.8
 FIRST_GUESS_PCE = 0.75
+CLAMP_DROP      = 0.1
+FIRST_KICK      = 0.5
 
 VECTORS = {
     "acp":    "v(acp)",
@@ -85,25 +88,55 @@ def plate():
     return values
 
 
-def first_amplitude(vcc, rload, frequency, bvd):
-    """Drive amplitude from a trapezoid model of the clamped terminal.
+def motional_current(vcc, rload, frequency, bvd):
+    """Amplitude of the sine that swings C0 between the clamps and carries the load charge."""
+    charge = 2 * bvd["C0"] * (vcc + CLAMP_DROP) + vcc / rload / (2 * frequency)
+    return charge * math.pi * frequency
 
-    The motional current must swing C0 through 2 VCC and carry the load
-    charge every half cycle. The C0 swing takes an angle theta of the
-    current's half wave, the terminal's fundamental lags the current by about
-    theta / 2, and the drive supplies both its quadrature part and the real
-    power with the loss in Rm.
+
+def first_drive(vcc, rload, frequency, bvd):
+    """Drive amplitude and plate state at t = 0 from the clamped terminal of an ideal bridge.
+
+    The motional current, a sine, swings C0 from one clamp to the other and
+    carries the load charge every half cycle. The clamp sits CLAMP_DROP above
+    VCC for the switch and passive drops. The terminal is a cosine ramp over
+    the angle theta and flat after it, and the drive supplies the phasor sum
+    of that wave's fundamental and the drop on Rm, with the in-phase part
+    raised where it falls short of the load power at FIRST_GUESS_PCE. The
+    drive starts at phase 0, so the current starts at minus the drive's
+    lead on it, and Cm holds its integral.
     """
-    omega  = 2 * math.pi * frequency
-    swing  = 2 * bvd["C0"] * vcc
-    charge = swing + vcc / rload / (2 * frequency)
-    motional = charge * omega / 2
-    theta  = math.acos(max(-1.0, 1 - swing * omega / motional))
-    fundamental = 4 / math.pi * vcc
-    inphase = motional * bvd["RM"] + fundamental * math.cos(theta / 2)
+    omega    = 2 * math.pi * frequency
+    clamp    = vcc + CLAMP_DROP
+    swing    = 2 * bvd["C0"] * clamp
+    motional = motional_current(vcc, rload, frequency, bvd)
+    theta    = math.acos(max(-1.0, 1 - swing * omega / motional))
+
+    # fundamental of the half wave, midpoint sums over 2000 slices
+    slices = 2000
+    sine = cosine = 0.0
+    for index in range(slices):
+        angle = math.pi * (index + 0.5) / slices
+        if angle < theta:
+            level = -clamp + motional / (omega * bvd["C0"]) * (1 - math.cos(angle))
+        else:
+            level = clamp
+        sine   += level * math.sin(angle)
+        cosine += level * math.cos(angle)
+    sine   *= 2 / slices
+    cosine *= 2 / slices
+
     power   = vcc * vcc / rload / FIRST_GUESS_PCE
-    inphase = max(inphase, motional * bvd["RM"] + 2 * power / motional)
-    return math.hypot(inphase, fundamental * math.sin(theta / 2))
+    inphase = motional * bvd["RM"] + max(sine, 2 * power / motional)
+    lead    = math.atan2(cosine, inphase)
+    state   = {"phase":   0.0,
+               "current": motional * math.sin(-lead),
+               "voltage": -motional / (omega * bvd["CM"]) * math.cos(-lead)}
+    return math.hypot(inphase, cosine), state
+
+
+def first_amplitude(vcc, rload, frequency, bvd):
+    return first_drive(vcc, rload, frequency, bvd)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -140,6 +173,7 @@ def placement(settings, amplitude, state, enable="vcc"):
 
 xpzt   acp acn pzt_bvd amplitude={amplitude:.9g} frequency={settings['frequency']:.9g}
 +      phase={state['phase']:.9g} current={state['current']:.9g} voltage={state['voltage']:.9g}
++      kick={state.get('kick', 0.0):.9g}
 {top_level(enable)}
 xstore vcc 0 lapzrect_store
 rload  vcc 0 {settings['rload']:.9g}
@@ -280,18 +314,23 @@ def search(settings):
     bvd       = plate()
     target    = settings["vdd"]
     arguments = (settings["rload"], settings["frequency"], bvd)
-    amplitude = first_amplitude(target, *arguments)
+    amplitude, state = first_drive(target, *arguments)
+
+    # The first transient starts with cold comparators, whose bias starts
+    # only on a crest a pfet threshold above VCC, so its drive is kicked.
+    state["kick"] = FIRST_KICK * amplitude
     slope     = (first_amplitude(1.01 * target, *arguments) - amplitude) / (0.01 * target)
-    state     = {"phase": 0.0, "current": 0.0, "voltage": 0.0}
     nodes     = circuit_nodes(settings)
     active, passive = [], []
 
     for index in range(MAX_TRANSIENTS):
         # Every transient after the first starts its inner nodes where the
         # last active one crossed zero, so the comparators hold their bias
-        # from the first period. The secant still follows the mean VCC of
-        # the last few periods, and each transient runs 18 us.
-        figures, heading, end_state = simulate(settings, amplitude, state, PERIODS, index, nodes)
+        # from the first period and CARRIED_PERIODS are enough. The first
+        # rings the plate up from rest over PERIODS. The secant follows the
+        # mean VCC of the last few periods.
+        periods = CARRIED_PERIODS if "nodes" in state else PERIODS
+        figures, heading, end_state = simulate(settings, amplitude, state, periods, index, nodes)
         print(f"transient {index}: drive {amplitude:.5f} V, vcc {figures['vcc_v']:.5f} V, "
               f"{heading:.5f} V at the end, store {figures['pstore_uw'] / figures['pload_uw']:+.2%} of load, "
               f"gate pulses {figures['gate_pulses_max']:g}",

@@ -16,11 +16,13 @@
 * with the motional branch. current (through Lm) and voltage (across Cm) set
 * the motional state at t = 0, so that a search can start each transient
 * where the last one crossed zero, instead of ringing the plate up from rest,
-* which takes microseconds and drains the store.
+* which takes microseconds and drains the store. kick adds a sine in phase
+* with the drive that decays by e over kick_periods, to lift the first crests.
 
-.subckt pzt_bvd ACP ACN amplitude=1 frequency=4e6 phase=0 current=0 voltage=0
+.subckt pzt_bvd ACP ACN amplitude=1 frequency=4e6 phase=0 current=0 voltage=0 kick=0 kick_periods=3
 C0     ACP  ACN  15.64p
-VDRV   DRV  ACN  sin(0 {amplitude} {frequency} 0 0 {phase})
+VDRV   DRV0 ACN  sin(0 {amplitude} {frequency} 0 0 {phase})
+VKICK  DRV  DRV0 sin(0 {kick} {frequency} 0 {frequency / kick_periods} {phase})
 RM     DRV  M1   456.6
 LM     M1   M2   0.3941m
 CM     M2   M3   4.018p
@@ -29,5 +31,5 @@ CM     M2   M3   4.018p
 * operating point leaves Cm holding the drive's value at t = 0, which the
 * second step takes back.
 IM0    M1   M2   pwl(0 0 10p {current})
-VM0    M3   ACP  pwl(0 0 10p {voltage - amplitude * sin(phase * 0.0174532925)})
+VM0    M3   ACP  pwl(0 0 10p {voltage - (amplitude + kick) * sin(phase * 0.0174532925)})
 .ends pzt_bvd

@@ -109,7 +109,11 @@ def trend_at(waveform, since, until, instant):
 
 def timing(waveform, start, stop):
     """Trip offset and delays of the gate pulse in the window."""
-    on, off          = gate_pulse(waveform, start, stop)
+    return pulse_timing(waveform, start, stop, *gate_pulse(waveform, start, stop))
+
+
+def pulse_timing(waveform, start, stop, on, off):
+    """Trip offset and delays of a gate that closes at on and opens at off."""
     closing, opening = decisions(waveform, start, on, off)
     rise = sense_crossing(waveform, start, stop, closing, +1)
     fall = sense_crossing(waveform, closing, stop, opening, -1)

@@ -115,7 +115,8 @@ class ComparatorCase:
         for index, (pin, current) in enumerate(self.pins.items()):
             columns[pin] = current + 2e-6 * np.sin(2 * phase + index)
 
-        return {name: columns[name] for name in CMP_COLUMNS}
+        extra = tuple(pin for pin in self.pins if pin not in CMP_COLUMNS)
+        return {name: columns[name] for name in CMP_COLUMNS + extra}
 
     def write(self, path):
         return write_wrdata(path, self.columns())

@@ -15,8 +15,9 @@ between the corners while every corner passes. The crossings below move one
 axis of a sign-off corner at a time, or change the rectifier's mode under
 drive, and each was run once outside CI.
 
-Every figure on this page comes from the schematic (the cells of ip/ with
-junction areas and estimated wire loads), in the run that the table names.
+Every figure on this page except those of section 9 comes from the
+schematic (the cells of ip/ with junction areas and estimated wire loads),
+in the run that the table names. Section 9 is on the extracted core.
 The runs used the present cells. A 2x output sink in the comparator was
 tried afterwards (design note 14) and showed up to 4 gate pulses per half
 cycle in the settled 1.8 V state at ff_hot, and it was taken out again. `make crossings` repeats every run on the cells
@@ -24,10 +25,12 @@ as they stand. Its configuration is `bench/crossings.toml`, which stays
 outside signoff/ so that `make check` does not run it. A row that misses its limit is printed as missed, and no
 circuit was changed for these runs.
 
-Two crossings miss a limit. EN falling at the drive that settles 1.8 V
+Three crossings miss a limit. EN falling at the drive that settles 1.8 V
 puts 2.37 V across the core, and the passive state that follows holds
 2.03 V, against the 1.95 V rating of the devices. Under mismatch at ss_cold
 the worst samples reach 7.47% reverse charge and 10.7 ns of turn-off delay.
+At tt with VCC settled at 1.8 V the extracted core closes a switch twice in
+a half cycle and puts 1.998 V across a device.
 Every other row of the specification holds, and the rectifier comes back
 from EN low and from a silence within 12 us. The project's own bound on
 the well forward bias is missed at two crossing corners.
@@ -243,7 +246,32 @@ exceeds 10 ns in 5, so the two ss_cold rows, met at the nominal point with
 3.46% and 7.4 ns, do not hold under untrimmed mismatch. PCE stays between
 78.9% and 79.7% in every sample.
 
-## 9. Run times
+## 9. VCC across its range at tt
+
+The model's sweep of VCC at tt (datasheet, section 9) showed a second gate
+pulse at 1.8 V in its block bench, so the rectify bench was run at tt with
+VCC settled at 1.0 and 1.8 V on the extracted core, in `signoff sim
+signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out
+build/try_at`. Unlike the rest of this page, these figures come from the
+extracted core.
+
+| figure | VCC 1.0 V | VCC 1.8 V | limit |
+|---|---|---|---|
+| PCE | 77.6% | 73.5% | at least 65% (specification) |
+| reverse charge | 4.65% | 0.88% | at most 5% (specification) |
+| turn-off delay | +7.7 ns | -2.2 ns | at most 10 ns (specification) |
+| gate pulses in one half cycle | 1 | 2 | exactly 1 (own) |
+| device voltage | 1.286 V | 1.998 V | at most 1.95 V (device rating) |
+| control current | 7.3 uA | 29.1 uA | none at this VCC |
+| drive amplitude | 1.233 V | 2.160 V | none |
+
+At 1.8 V the comparator opens the switch about 20 mV above VCC, the
+terminal rises again, and the switch closes a second time in the same half
+cycle. The turn-on after the second close is late (29 ns), and the crest
+reaches 1.998 V. Both misses are listed in `signoff/pending`. At 1.0 V
+every row holds, with the reverse charge within 0.35 points of its limit.
+
+## 10. Run times
 
 The table gives the CPU time of each run (user and system, ngspice and the
 benches together). Each run used at most two simulations at a time.
@@ -260,12 +288,12 @@ benches together). Each run used at most two simulations at a time.
 | `build/crossings/mismatch` | rectify, nominal and 30 samples | 67 min 40 s |
 | all |  | 90 min 43 s |
 
-## 10. Not run
+## 11. Not run
 
 The following were not run at the crossings:
 
-- the extracted core, because the drawn core is being changed; every row
-  above is on the schematic;
+- the extracted core, because the drawn core was being changed; every row
+  above is on the schematic except those of section 9;
 - the cold start at the two passive crossings, and the idle bench at every
   crossing;
 - EN low and silence at other drives and corners, and silences shorter than

@@ -195,3 +195,54 @@ ss_cold --out build/lead_x2_ss`). A 2x output sink moved the opening about
 6 ns earlier at ss_cold but closed the switch twice in a half cycle at
 ff_hot (attempt 5 of note 8), so the 1.4x sink was kept. The remaining
 6 fF on B is mostly the drain and gate metal of the devices themselves.
+
+## 15. Search transients that settled the plate from rest
+
+Each rectify search spent its first transient ringing the plate up from
+rest, and the trapezoid formula for the first drive read 13% high at tt, so
+a search took three transients of 72 periods (about 100 s each on the
+extracted core) and the 30 mismatch searches dominated CI. The first drive
+now comes from the Fourier fundamental of the clamped terminal with the
+clamp 0.1 V above VCC (4.7%, 0.6% and 2.0% high at tt, ss_cold and ff_hot),
+the plate starts in the steady state of that drive, and each transient that
+carries the circuit's state runs 40 periods. At ss_cold with VCC at 1.0 V
+the first transient then collapsed to 0.48 V with no gate pulse, because the
+comparators start cold and their bias starts only on a crest a pfet
+threshold above VCC, which the steady plate no longer gives. The first
+transient's drive now carries a kick of half its amplitude that decays over
+three periods. The searches settle in two transients at tt and ff_hot and
+three at ss_cold (`signoff sim signoff/lapzrect.toml rectify --corner tt`,
+`--corner ss_cold`, `--corner ff_hot`, extracted), and PCE, reverse charge
+and turn-off delay moved by less than 0.02 points and 0.1 ns.
+
+## 16. Model switches that opened at one S slope for all VCC
+
+The first model took the comparator's early opening as a lead of -t_off
+times one S slope, the median over the block bench's points. The slopes
+there ranged from 0.3 to 37 mV/ns, so at 1.2 V the lead came to 76 mV, the
+switches opened long before the current fell and the model read 60 to 70%
+PCE with 30 to 40% reverse charge. Each control row now carries its own
+lead, the S level at which the gate opened in the block bench. The model
+then read 80.10% against 80.19% on the transistors at tt.
+
+## 17. Model cold start stalled with the switches in place of the diodes
+
+The model first took one on-resistance per VCC, measured with the terminal
+50 mV above VCC, and dropped the passive path while a switch was closed.
+From rest it stalled at 0.35 V, where that resistance is 1 MOhm, although
+the transistors start in 5 us. During a start the terminal stands near
+1.3 V while VCC is still low, so the switch conducts with a gate drive of
+the terminal's voltage, not of VCC. The model now takes the closed switch
+as a current table over VCC and the terminal's drop, measured on the core
+with the gate held at VSS, and adds it to the passive path, which always
+conducts. Its cold start reaches 1.0 V in 6.2 us at tt.
+
+## 18. Two gate pulses at 1.8 V in the control block bench
+
+With VCC held at 1.8 V and the terminal driven by the plate's motional
+current as a sine source, the comparator at tt opens about 20 mV above VCC,
+the terminal rises again and the switch closes a second time 9 ns later. The
+rectify bench at ff_hot with VCC settled at 1.8 V shows one pulse, so the
+block bench's held VCC and sine current may overstate it. The model takes
+such a point as one pulse from the first close to the last open, and
+bench/model prints the number of such points (control_double_pulses).

@@ -1,0 +1,632 @@
+<!--
+  ----------------------------------------------------------------------------
+  datasheet.md  Datasheet of the lapzrect active rectifier
+  ----------------------------------------------------------------------------
+-->
+
+# lapzrect datasheet
+
+## 1. Design and block diagram
+
+lapzrect is a full-bridge active rectifier in SKY130 for a millimetre-scale
+implant powered through one PZT-5A plate at 4 MHz. It charges a 1 nF MIM
+store beside a 20 kOhm load. Two cross-coupled nfets form the low side, and
+each high-side pfet switch is closed by its own comparator and driver. Every
+block is transistors on the kit's nfet_01v8, pfet_01v8, res_high_po and
+cap_mim_m3_1. The core (comparators, drivers and the four switches) is drawn,
+and the rectifier benches of the sign-off runs use its extracted netlist. The
+cold-start block and the store stay schematic, with junction areas and
+estimated wire loads.
+
+```
+ PZT (BVD)        +------------------------- lapzrect_core (drawn) ------------------------+
+ Vdrv Rm Lm Cm ACP+-SP-> CMP_P (SP against VCC, tail held from SP) -> DRV_P -GP-> HS_P      |
+      || C0    ACN+-SN-> CMP_N (SN against VCC, tail held from SN) -> DRV_N -GN-> HS_N      |
+                  |   LS pair  MLP (drain ACP, gate ACN)  MLN (drain ACN, gate ACP)          |
+                  +-----------------------------------------------------------------------+
+ lapzrect         SP, SN tied to ACP, ACN; VHP, VHN to VCC; VDDC and the wells VB to VDDC
+ lapzrect_cold    PMOS diodes ACP, ACN to VCC; held rail VDDC from the AC crests, the
+                  switch replicas and a leak from VCC, on 10 pF
+ load             VCC to lapzrect_store (1 nF MIM) in parallel with 20 kOhm
+```
+
+Each comparator compares its sensed node S with VCC in a common-gate pair of
+short pfets. The tail current is set by a 300 kOhm res_high_po from a hold
+node H on 1.7 pF. H is charged from S only while S stands a pfet threshold
+above VCC (the passive crest of a start) or while the switch conducts, and
+it decays in about 0.5 us. An AC node that rests at VCC in silence therefore
+leaves its comparator unbiased, and the comparators conduct only while the
+carrier is present. The output sink is 1.4 times the reference sink, which
+opens the switch while S is still about 8 mV above VCC. The output NAND
+trips above half of VDDC, nearer the level that the first stage holds when S
+equals VCC. While the switch is off, a fourfold sink holds the first stage
+low so that the plate cannot close the switch twice in a half cycle. Each
+driver is a three-stage tapered inverter chain.
+
+The comparators and drivers run from VDDC, a rail of the cold-start block.
+During a start each AC crest charges VDDC through a pfet gated by VCC. This
+holds VDDC near VCC plus one pfet threshold (0.8 to 1 V) while VCC is still
+near 0.1 V, so the switches take over from the first microseconds. Under
+drive the switch gates also close two replica pfets from each AC node to
+VDDC, and in silence a 0.5 MOhm pfet ties VDDC to VCC. VDDC is also the well
+of every high-side pfet. EN is read on VDDC by an inverter ratioed about
+3000:1, so EN tied to VCC reads high from about 0.4 V.
+
+## 2. Pins
+
+The top level `lapzrect` has the following pins.
+
+| pin | type | function |
+|---|---|---|
+| ACP, ACN | analog | plate terminals |
+| VCC | supply out | rectified output, to the store and the load |
+| VSS | ground | ground |
+| EN | input | enable, active high, read in the VDDC domain |
+
+EN is tied to VCC for autonomous start. With EN low the comparator bias is
+cut and each switch gate is held at VDDC, so the rectifier runs passive
+through the cold-path diodes.
+
+The table lists the cells and their ports in order.
+
+| cell | ports | content |
+|---|---|---|
+| `lapzrect_lsw` | ACP ACN VSS | cross-coupled nfet pair, 60 um each |
+| `lapzrect_hsw` | AC VH G VB | one pfet switch, 160 um at L 0.18 um, placed twice |
+| `lapzrect_cmp` | S VCC VDDC EN OUT VSS | common-gate comparator, tail held from S |
+| `lapzrect_drv` | IN OUT VDDC VSS | three-stage tapered inverter chain |
+| `lapzrect_cold` | ACP ACN VCC VDDC GP GN VSS | PMOS diodes and the held rail VDDC |
+| `lapzrect_core` | ACP ACN SP SN VCC VHP VHN VDDC VB EN GP GN VSS | comparators, drivers and switches (drawn) |
+| `lapzrect` | ACP ACN VCC VSS EN | top level, core and cold path |
+| `lapzrect_store` | VCC VSS | 1 nF of cap_mim_m3_1, 556 units of 30 x 30 um |
+
+## 3. Operating conditions
+
+The rectifier is specified over the following conditions.
+
+| quantity | value |
+|---|---|
+| VCC | 1.0 to 1.8 V |
+| temperature | 0 to 70 C |
+| carrier | 4 MHz, the plate's series resonance |
+| source | one PZT-5A plate (section 5) |
+| load | 1 nF store (`lapzrect_store`) beside 20 kOhm |
+| comparator offsets | untrimmed |
+
+The 20 kOhm load stands for the next regulator. No source holds VCC. The
+drive amplitude is searched at each corner until VCC settles at the
+corner's value, and it is never above the amplitude that settles 1.8 V.
+Mismatch is judged on 30 samples, with no trim.
+
+The sign-off corners pair a process with one end of the temperature range
+and one VCC, as the table gives.
+
+| corner | process | temperature | VCC | res, cap |
+|---|---|---|---|---|
+| tt | tt | 27 C | 1.2 V | typical |
+| ss_cold | ss | 0 C | 1.0 V | high |
+| ff_hot | ff | 70 C | 1.8 V | low |
+
+Rows marked "VCC 1.2 V" settle VCC at 1.2 V at every corner, and rows marked
+"own VCC" settle it at the corner's value.
+
+## 4. Electrical characteristics
+
+Every figure on this page names the run that made it. The table lists those
+runs.
+
+| run | command | view |
+|---|---|---|
+| S1 | `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
+| S2 | `signoff run signoff/lapzrect_core.toml` | layout checks, core extracted |
+| S3 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --schematic` | schematic |
+| M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model` | model, block benches and transistor search on the extracted core |
+| M2 | `signoff sim signoff/lapzrect.toml model --corner ss_cold --samples 0 --out build/try_model_ss` | model, block benches on the extracted core |
+| M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff` | model, block benches on the extracted core |
+| A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at` | core extracted |
+
+S1 is one full run made before the model bench and the drive search of
+design note 15 were added. It took 33 minutes of wall time on 8 cores that
+were shared with other simulations. Design note 15 gives the effect of the
+new search on PCE, reverse charge and turn-off delay as less than 0.02 points
+and 0.1 ns. M1 to M3 and A1 were run on this revision. No full sign-off run
+has been made on this revision (section 10).
+
+The core is the extracted netlist in S1 and in every run after it. The
+sign-off tool still labels the transistor rows "on the schematic", because
+the cold path and the store have no layout. The cmp rows simulate the
+schematic cells of `ip/`, not the extracted core.
+
+The table gives each row of the specification and of the project's own rows
+(marked own), with the typical figure at tt and the worst figure over the
+corners at which the row is judged. Rows marked open stand in
+`signoff/pending` with their reason (section 11).
+
+| row | conditions | tt | worst (corner) | view | limit (source) | status | run |
+|---|---|---|---|---|---|---|---|
+| pce_typical | rectify, VCC 1.2 V | 80.2% | tt only | core extracted | at least 65% (specification) | met | S1 |
+| pce | rectify, VCC 1.2 V, every corner | 80.2% | 78.8% (ff_hot) | core extracted | at least 65% (specification) | met | S1 |
+| pce_mismatch | rectify, VCC 1.2 V, worst of 30 samples | 79.7% (sample 21) | tt only | core extracted | at least 60% (specification) | met | S1 |
+| pce_stretch | rectify, VCC 1.2 V | 80.2% | tt only | core extracted | at least 80% (specification, stretch) | met | S1 |
+| reverse_charge | rectify, VCC 1.0 V | not judged | 8.86% (ss_cold) | core extracted | at most 5% (specification) | open | S1, S2 |
+| turnoff_delay | rectify, VCC 1.0 V | not judged | 11.3 ns (ss_cold) | core extracted | at most 10 ns (specification) | open | S1 |
+| idle_current | idle, worst of three silences | 0.10 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
+| active_current | rectify, VCC 1.2 V | 10.2 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
+| cold_start | coldstart, drive that settles 1.2 V | 5.0 us | 7.7 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
+| model_gap | model against rectify, VCC 1.2 V | 0.06 pp | tt only | model | at most 3 pp (specification) | met | M1 |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.3% (1.8 V) | 74.3% (tt) | model | at least 60% (specification, stretch) | met | M1, M2, M3 |
+| model_cold_start (own) | model, drive that settles 1.2 V | 6.28 us | 11.6 us (ss_cold) | model | at most 500 us (own) | met | M1, M2, M3 |
+| vmax_device (own) | rectify, own VCC | 1.45 V | 1.97 V (ff_hot) | core extracted | at most 1.95 V (own, device rating) | open | S1 |
+| gate_pulses (own) | rectify, own VCC | 1 | 1 | core extracted | exactly 1 (own) | met | S1 |
+| pce_own_vcc (own) | rectify, own VCC | 80.2% | 74.4% (ss_cold) | core extracted | at least 65% (own) | met | S1 |
+| reverse_charge_own_vcc (own) | rectify, own VCC | 0.65% | 8.86% (ss_cold) | core extracted | at most 5% (own) | open | S1 |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | -5.3 ns | 11.3 ns (ss_cold) | core extracted | at most 10 ns (own) | open | S1 |
+| well_forward (own) | rectify, own VCC, tt and ff_hot | 0.27 V | 0.27 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
+| well_forward_start (own) | coldstart, tt and ff_hot | 0.69 V | 0.69 V (tt) | core extracted | at most 0.6 V (own) | open | S1 |
+| idle_every_corner (own) | idle, every corner | 0.10 nA | 13.1 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
+| cmp_turnoff_delay (own) | cmp, own VCC | -8.4 ns | 5.2 ns (ss_cold) | schematic cells | at most 10 ns (own) | met | S1 |
+| cmp_trip_offset (own) | cmp, own VCC | 8.1 mV | -9.8 mV (ss_cold) | schematic cells | -15 to 15 mV (own) | met | S1 |
+
+A negative turn-off delay means that the switch opens before S falls through
+VCC. The device rating of vmax_device is that of the 01v8 devices. The
+own-VCC rows carry the specification's limits to every corner.
+
+The ss_cold rows are met on the schematic and missed on the extracted core.
+S3 gives 7.4 ns of turn-off delay and 3.6% reverse charge at ss_cold. The
+cause is the wiring on the comparator's first-stage output (section 8).
+
+### 4.1 Figures at tt
+
+The rectify bench prints the following figures at tt with VCC settled at
+1.2 V, in S1 on the extracted core.
+
+| figure | value |
+|---|---|
+| PCE (pce_pct) | 80.2% |
+| input and output power (pin_uw, pout_uw) | 90.0 uW, 72.2 uW |
+| drive amplitude of the BVD source (drive_v) | 1.441 V |
+| reverse charge (reverse_charge_pct) | 0.65% |
+| high-side forward charge over the charge delivered (hs_share_pct) | 106% |
+| turn-off delay (turnoff_delay_ns) | -5.3 ns |
+| turn-on delay (turnon_delay_ns) | 10.1 ns |
+| control current (ctrl_current_ua) | 10.2 uA |
+| highest voltage across a core device (vmax_device_v) | 1.45 V |
+| forward bias of a p+ node over its well (well_forward_v) | 0.27 V |
+
+The figure shows two carrier periods of the final rectify transient of S1 at
+tt, drawn by `doc/plot_rectify.py` from that run's rectify record. Each
+switch conducts for about 25 ns after a turn-on spike of 2.8 mA and opens
+about 5 ns before its current reverses.
+
+![Two carrier periods at tt, S1, extracted core](rectify_tt.png)
+
+The next figure shows the turn-off delay and reverse charge of each corner
+at its own VCC. `make corners` draws it with `doc/plot_corners.py` from
+`build/signoff/lapzrect/spec/values.csv`, the values of the last full run of
+`signoff run signoff/lapzrect.toml` in the checkout (S1 for this page,
+extracted core).
+
+![Turn-off delay and reverse charge per corner, S1, extracted core](corners.png)
+
+## 5. Source model
+
+`bench/pzt_bvd.spice` is a Butterworth-Van Dyke model of a 1 x 1 mm PZT-5A
+plate, 0.47 mm thick, with series resonance at 4.0 MHz. The table gives its
+derived values.
+
+| element | value | source |
+|---|---|---|
+| C0 | 15.64 pF | clamped permittivity of 830 e0 over 1 mm2 and 0.47 mm |
+| Cm | 4.018 pF | C0 ((fp/fs)^2 - 1), with fp = 4.485 MHz from kt = 0.49 |
+| Lm | 0.3941 mH | 1 / ((2 pi fs)^2 Cm) |
+| Rm | 456.6 Ohm | 2 pi fs Lm / Qm, Qm = 21.7 |
+
+Qm combines the material's mechanical Q of 75 with radiation from one face
+into tissue (1.5 MRayl), pi Zp / (2 Zt) = 30.5, where Zp = 29.1 MRayl follows
+from a density of 7750 kg/m3 and a thickness-mode velocity of 2 fs t =
+3760 m/s. The other face is in air.
+
+The subcircuit can start with a given drive phase, motional current and Cm
+voltage, so that a transient starts where the last one crossed zero. A
+decaying kick in phase with the drive lifts the first crests of a transient
+that starts with cold comparators (design note 15).
+
+## 6. Start-up, idle and silence
+
+### 6.1 Cold start
+
+The coldstart bench finds the drive that settles 1.2 V, starts from rest
+with EN tied to VCC and stops when VCC reaches 1.0 V. The table gives its
+figures at each corner, with the model's time from M1 to M3 beside them.
+
+| corner | time to 1.0 V, S1 | time to 1.0 V, model | passive plateau, EN low, S1 | well forward bias, S1 |
+|---|---|---|---|---|
+| tt | 5.0 us | 6.28 us | 0.45 V | 0.69 V |
+| ss_cold | 7.7 us | 11.6 us | 0.38 V | printed, not judged |
+| ff_hot | 3.6 us | 4.29 us | 0.56 V | 0.60 V |
+
+The switches pass net forward charge from the first carrier period at every
+corner (takeover_vcc_v below 1 mV), because the switch gates rest near 0 V
+with VDDC and the control works from a VCC of about 0.1 V. The passive
+plateau is VCC with EN low at the same drive, where the rectifier runs
+passive. In the first microsecond the AC crest rises faster than the
+held rail VDDC, which lifts a p+ node over its well by more than the own
+bound at tt. This is open as well_forward_start and has not yet been
+attempted.
+
+### 6.2 Idle
+
+The idle bench rings the plate down from full drive and then holds three
+copies of the rectifier in silence for 60 s, from the rung-down state and
+from both latched states of the low-side pair. It takes the worst mean
+current from VCC, with the load and store excluded. S1 gives 0.10 nA at tt,
+0.06 nA at ss_cold and 13.1 nA at ff_hot. The rung-down state and both
+latched states read the same current at every corner.
+
+### 6.3 EN cycle and silence
+
+With EN held low for 10 us from the settled state at tt and then raised,
+VCC falls to 0.743 V and recovers to 99% of its settled value in 4.25 us.
+The gates pulse again in the first carrier period after EN rises. This is
+crossing 5 of `doc/crossings.md`, on the schematic, in `signoff sim
+bench/crossings.toml enable_cycle --corner tt --schematic --samples 0 -j 2
+--out build/crossings/enable_cycle`.
+
+The comparator bias restarts only once the AC crest exceeds VCC by a pfet
+threshold. After a silence with the store charged, the open-circuit crest is
+about 1.15 times VCC, so VCC must decay before the gates pulse again
+(finding N1 of `doc/design_review.rst`). In 10 us of silence at ss_cold,
+with the plate's motional state left as it is, VCC falls to 0.632 V, and the
+rectifier recovers in 11.25 us after the drive returns. This is crossing 6,
+on the schematic, in `signoff sim bench/crossings.toml silence --corner
+ss_cold --schematic --samples 0 -j 2 --out build/crossings/silence`. A
+shorter silence, which leaves VCC near 1.0 V after the hold node has
+decayed, was not run, and the restart may stall on the passive branch
+there. The finding stands in `signoff/pending` as restart_after_silence.
+
+## 7. Crossings
+
+The signal-biased comparators, the held rail and the passive path depend on
+process, temperature, VCC and the passives in different ways, so a block can
+fail between the sign-off corners while every corner passes. `doc/crossings.md`
+moves one axis of a sign-off corner at a time, or changes the mode under
+drive, and gives every figure with its run. Its sections 3 to 8 are on the
+schematic and are repeated by `make crossings`, outside CI. Its section 9 is
+on the extracted core, in A1. The table summarises the results.
+
+| crossing | view | result |
+|---|---|---|
+| ss at 70 C, VCC 1.0 V | schematic | every specification row met, well forward bias 0.654 V in the cold start (own bound missed) |
+| ff at 0 C, VCC 1.0 V | schematic | every specification row met, well forward bias 0.698 V in the cold start (own bound missed) |
+| ff at 70 C, VCC 1.8 V, passives high | schematic | every specification row met, device voltage 1.939 V |
+| ss at 0 C, VCC 1.0 V, passives low | schematic | every specification row met, comparator trip 5.9 mV below VCC |
+| EN falling at the drive that settles 1.8 V, ff_hot | schematic | 2.37 V across the core after EN falls and 2.03 V in the EN-low state (rating missed) |
+| EN low for 10 us, then high, tt | schematic | recovery in 4.25 us |
+| silence for 10 us, then restart, ss_cold | schematic | recovery in 11.25 us from 0.63 V |
+| 30 mismatch samples, ss_cold, VCC 1.0 V | schematic | worst reverse charge 7.47% and turn-off delay 10.7 ns (missed), nominal 3.46% and 7.4 ns |
+| tt, VCC 1.0 V | core extracted | every row met, reverse charge 4.65% |
+| tt, VCC 1.8 V | core extracted | two gate pulses in a half cycle and 1.998 V across a core device (missed) |
+
+The tt runs at 1.0 and 1.8 V were made because the model's control block
+bench showed a second gate pulse at 1.8 V (section 9.4). At 1.8 V the
+comparator opens the switch about 20 mV above VCC, the terminal rises again
+and the switch closes a second time in the same half cycle. Every missed
+crossing stands in `signoff/pending`. The crossings did not run the
+extracted core at the four crossing corners, the idle bench at any
+crossing, or mismatch away from ss_cold.
+
+## 8. Layout
+
+The core is drawn by `layout/lapzrect_core.tcl`, and `make layout` writes
+its GDS to `build/layout`. `signoff/lapzrect_core.toml` runs the kit's
+KLayout deck and Magic's full rules, LVS and a capacitance-only extraction,
+and it judges the reverse charge at ss_cold on the extracted core. The table
+gives the results of S2.
+
+| check | result |
+|---|---|
+| size | 75.8 x 96.7 um (7330 um2) |
+| DRC, KLayout and Magic | no violation |
+| LVS | 62 devices and 13 ports match |
+| extraction | 686 fF of wiring capacitance |
+| planted layout fault (a missing via to the low-side gates) | caught by LVS |
+| reverse_charge at ss_cold, VCC 1.0 V | 8.86% (open) |
+
+![The drawn core](layout.png)
+
+The first-stage output B of each comparator is a high-impedance node driven
+by the difference of two sink currents near 1 uA, so its wiring sets the
+turn-off delay. The first drawing gave B 21.4 fF and opened the switch
+26 ns later than the schematic at tt. The comparator was redrawn with the
+devices on B beside each other, which cut B to 6.1 fF and its complement BN
+from 19 to 5 fF. The extracted core still opens the switch about 4 ns later
+than the schematic at ss_cold, which is why the ss_cold rows are met on the
+schematic and missed on the extracted core (design notes 8 and 14). The
+remaining 6 fF on B is mostly the drain and gate metal of the devices
+themselves.
+
+## 9. Behavioural model
+
+### 9.1 Structure
+
+`model/lapzrect_model.sv` and `model/lapzrect_tb.sv` are a real-valued
+SystemVerilog model of the plate, the bridge and the store, compiled by
+Icarus Verilog (`iverilog -g2012`) and run with `vvp`. Each `vvp` run
+simulates one chunk of whole carrier periods and writes one record line per
+period. The state of the plate, the store and the switch events is carried
+from chunk to chunk through a state file. Every real is written with 17
+digits, so a chain of chunks repeats one long run exactly.
+
+The model integrates the following equations at a fixed step, rounded to a
+whole number of steps per carrier period.
+
+```
+Lm di/dt        = A sin(2 pi f t) - Rm i - vCm - v        plate
+Cm dvCm/dt      = i
+C0 dv/dt        = i - ib                                  terminal
+vd              = |v| - VCC
+ib              = sgn(v) (iin(VCC, vd) + s iclosed(VCC, vd))   bridge
+Cstore dVCC/dt  = iout - VCC / Rload - ictrl              store
+ictrl           = 2 f qctrl(VCC) while VCC >= vmin, else 0
+```
+
+The motional current is stepped with Rm implicit, then the Cm voltage, and
+the terminal v by a backward-Euler step linearized in v. The bridge is the
+passive path, which always conducts, with the current iin from the terminal
+and iout into VCC taken from a table over VCC and the terminal's drop vd
+above VCC. While the high side's switch is closed (s = 1), the closed-switch
+current of a second table on the same grid is added to both. Below vmin
+both switches are open.
+
+A comparator closes its side t_on after the high terminal rises through
+VCC. It opens t_off after the terminal falls through VCC, or, where the
+block bench opened early, at the S level (lead) at which its gate opened in
+that bench, with no delay. t_on, t_off, lead and qctrl are interpolated in
+VCC between the control points and held at the ends. Several gate closes in
+one period of a control point are timed as one pulse from the first close to
+the last open (design note 18).
+
+### 9.2 Parameters
+
+`bench/model` runs the block benches of `bench/model_blocks.py` at the same
+corner, each on the extracted core, and writes the model's parameter files
+(`model_scalars.txt`, `model_control.txt`, `model_passive.txt`) into the
+run's own folder. The table lists the block benches.
+
+| block bench | circuit and stimulus | gives |
+|---|---|---|
+| switch | the core alone, the P gate held at VSS, 50 mV across the P side's high-side and low-side switch, DC sweep of VCC from 0.3 to 1.8 V | on-resistance of the high and low side, printed only |
+| passive | the whole rectifier with EN low, DC sweep of VCC from 0 to 1.8 V in 0.2 V steps and of the terminal's drop from -0.3 to 1.0 V in 50 mV steps, VDDC held at the higher of ACP and VCC | iin, iout |
+| closed | the core with the P gate held at VSS, on the passive grid | iclosed |
+| control | the whole rectifier with VCC held at 0.15, 0.3, 0.6, 1.0, 1.2, 1.5 and 1.8 V, the terminal driven by the plate's motional current as a sine current source across C0, with a start kick | per point t_on, t_off, lead, gate pulses and qctrl per side and period |
+| store | AC at 4 MHz | Cstore |
+
+Below 1.2 V the control bench uses the motional current of the drive that
+settles 1.2 V, because the control only acts there during a start. The kick
+is half that current again and decays over two periods, so that the first
+crests rise past VCC by a pfet threshold and start the comparator bias. vmin
+is the lowest control point from which the gate closes at every point up.
+The plate's values are those of section 5.
+
+The table gives the control parameters that M1 wrote at tt.
+
+| VCC | t_on | t_off | lead | qctrl per side and period |
+|---|---|---|---|---|
+| 0.15 V | 61.6 ns | 8.8 ns | none | 0.351 pC |
+| 0.3 V | 50.6 ns | none | 199 mV | 0.553 pC |
+| 0.6 V | 25.8 ns | 10.4 ns | none | 0.681 pC |
+| 1.0 V | 11.9 ns | 3.3 ns | none | 0.961 pC |
+| 1.2 V | 9.7 ns | none | 3.5 mV | 1.265 pC |
+| 1.5 V | 6.9 ns | none | 6.4 mV | 2.045 pC |
+| 1.8 V | 5.2 ns | 7.4 ns | none | 3.490 pC |
+
+The 1.8 V point closed the gate twice in a period, so its timing runs from
+the first close to the last open.
+
+### 9.3 Runs
+
+`bench/model` settles the model at VCC 1.2 V by secant steps over chained
+chunks, 200 periods from rest and then chunks of 100 periods, and it uses
+the settled test of the rectify bench (section 10.2). It then runs the
+following:
+
+- 40 periods from the settled state at the step of 0.25 ns, and the same
+  periods at half that step
+- one rectify transient's length of periods, timed against the transistor
+  search that it runs at tt on the extracted core
+- a cold start from rest at the drive that settles 1.2 V, in chunks of 20
+  periods until VCC reaches 1.0 V
+- a VCC sweep from 1.0 to 1.8 V in 0.1 V steps, each point settled from the
+  last one's state
+- a drive sweep of 8 points from the drive that settles 1.8 V down to half
+  of it, each held until the store no longer charges
+
+The speedup is the time per carrier period of the extracted rectify
+transients over that of the model, both in the same run.
+
+The table gives the model's figures at each corner. The transistor search,
+and with it model_gap and the speedup, runs at tt only.
+
+| figure | tt, M1 | ss_cold, M2 | ff_hot, M3 |
+|---|---|---|---|
+| model PCE, VCC 1.2 V | 80.14% | 80.61% | 78.85% |
+| model drive amplitude, VCC 1.2 V | 1.436 V | 1.435 V | 1.437 V |
+| model control current, VCC 1.2 V | 10.13 uA | 9.07 uA | 12.07 uA |
+| transistor PCE, VCC 1.2 V, same run | 80.20% | not run | not run |
+| transistor drive amplitude, same run | 1.442 V | not run | not run |
+| PCE gap (pce_gap_pp) | 0.06 pp | not run | not run |
+| vmin | 0.15 V | 0.15 V | 0.15 V |
+| switch resistance at 1.2 V, high and low side | 51.8 Ohm, 21.5 Ohm | 64.0 Ohm, 23.0 Ohm | 42.7 Ohm, 24.2 Ohm |
+| Cstore at 4 MHz | 1.011 nF | 1.134 nF | 0.894 nF |
+| control points with two gate pulses | 1 (1.8 V) | 1 (1.8 V) | 0 |
+| PCE change with the 0.25 ns step halved | +0.11 points | +0.04 points | +0.08 points |
+| speedup | 71 | not run | not run |
+| cold start to 1.0 V | 6.28 us | 11.58 us | 4.29 us |
+| lowest PCE of the VCC sweep | 74.3% at 1.8 V | 75.5% at 1.8 V | 75.4% at 1.8 V |
+| lowest PCE of the drive sweep | 73.9% | 62.9% | 75.4% |
+
+The speedup is a ratio of wall times and moves with the load on the machine.
+M1 ran the bench a second time at tt for the VCC 1.2 V point of model_gap,
+and that evaluation gives 86 with every other figure the same. The model run
+of `make record` (section 9.5) gives 98. At tt and ss_cold the lowest PCE of
+the drive sweep lies at its lowest drive, where VCC settles at 0.86 and 0.74
+V, below the operating range.
+
+### 9.4 Agreement with the transistors
+
+The specification compares the model with the transistors at tt and VCC
+1.2 V. The table adds the transistor runs at 1.0 and 1.8 V of A1. The model
+figures at 1.0 and 1.8 V are the VCC sweep points of M1, which settled at
+1.001 and 1.800 V.
+
+| VCC | model PCE | transistor PCE | model minus transistors | model drive | transistor drive | transistor run |
+|---|---|---|---|---|---|---|
+| 1.0 V | 78.92% | 77.56% | +1.36 points | 1.211 V | 1.233 V | A1 |
+| 1.2 V | 80.14% | 80.20% | -0.06 points | 1.436 V | 1.442 V | M1 |
+| 1.8 V | 74.29% | 73.47% | +0.83 points | 2.162 V | 2.160 V | A1 |
+
+The model's control current follows the transistors' to within about 5%
+(7.70 against 7.34 uA at 1.0 V, 27.9 against 29.1 uA at 1.8 V, A1). Its
+reverse charge does not track theirs (0.78% against 4.65% at 1.0 V, 4.29%
+against 0.88% at 1.8 V), and no row judges it. At 1.2 V the model's PCE at
+ss_cold and ff_hot (M2, M3) is within 0.1 points of S1's transistor figures
+of 80.6% and 78.8%. Its cold start is slower than the transistors' at every
+corner (section 6.1).
+
+The control block bench closes the gate twice at its 1.8 V point at tt
+(design note 18) and at ss_cold. A1 shows the same second pulse on the
+extracted core at tt with VCC settled at 1.8 V, while S1 shows one pulse at
+ff_hot with VCC at 1.8 V. The model merges the two closes into one pulse and
+so does not reproduce the second one.
+
+### 9.5 Long record
+
+The table gives the VCC sweep. The drive and control current are those of
+tt.
+
+| VCC | PCE, tt (M1) | PCE, ss_cold (M2) | PCE, ff_hot (M3) | drive, tt | control current, tt |
+|---|---|---|---|---|---|
+| 1.0 V | 78.9% | 76.5% | 79.0% | 1.211 V | 7.70 uA |
+| 1.1 V | 79.7% | 78.8% | 79.0% | 1.320 V | 8.90 uA |
+| 1.2 V | 80.1% | 80.6% | 78.9% | 1.438 V | 10.16 uA |
+| 1.3 V | 79.6% | 80.5% | 78.2% | 1.554 V | 12.18 uA |
+| 1.4 V | 79.2% | 80.4% | 77.6% | 1.673 V | 14.22 uA |
+| 1.5 V | 78.8% | 80.3% | 77.2% | 1.794 V | 16.26 uA |
+| 1.6 V | 77.1% | 78.6% | 76.6% | 1.905 V | 20.23 uA |
+| 1.7 V | 75.6% | 77.0% | 75.9% | 2.022 V | 23.95 uA |
+| 1.8 V | 74.3% | 75.5% | 75.4% | 2.162 V | 27.87 uA |
+
+`make record` repeats the tt model run and the transistor runs into
+`build/record` and draws the plots below with `doc/plot_record.py`. The
+model runs with `signoff sim signoff/lapzrect.toml model --corner tt
+--samples 0 --out build/record/model`, and the transistor points come from
+`signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at
+vdd=1.0,1.2,1.8 --out build/record/rectify` on the extracted core. These
+runs give the same PCE, cold-start and sweep figures as M1 and A1.
+
+![Model PCE against settled VCC at tt, with the transistor points](model_pce_vcc.png)
+
+![Model PCE and VCC against drive amplitude at tt](model_pce_drive.png)
+
+![Model cold start at tt](model_coldstart.png)
+
+### 9.6 Planted fault
+
+`tests/faults/cold_diode_gate.patch` ties the gates of the cold path's
+diodes to their AC node instead of VCC. Each diode is then off while its
+node is above VCC and conducts from VCC back into the node while the node is
+below it. The passive and control block benches take up that reverse path,
+and the model's cold start stalls below vmin, so the own row
+model_cold_start (model.t_1v0_us, at most 500 us at every corner) fails. In
+`signoff run signoff/lapzrect.toml --only faults` (stopped before its
+verdict, after the three model runs of the planted copy) the planted copy
+gave t_1v0_us = nan at every corner, with the model's PCE at VCC 1.2 V down
+to 9.3%, 14.2% and 5.9% (tt, ss_cold, ff_hot). At tt the transistor search
+of the same run read 10.4%, so the model follows the transistors through the
+fault to 1.1 points.
+
+## 10. Verification and CI
+
+### 10.1 Test command
+
+`make check` is the test command that `.ci/run` calls. It runs the
+measurement tests (`pytest`), draws the core's layout and builds the model
+with `iverilog`. It then runs `signoff run` on `signoff/lapzrect.toml`, with
+`signoff/lapzrect_core.toml` running beside it, and prints
+`signoff/pending`. The measurement tests include known-answer tests of the
+model under Icarus. There is no logic in the IP, so there is no OpenROAD
+flow and no logic testbench, and signoff judges the rectifier by its
+[[spec]] rows alone.
+
+Each configuration carries planted faults that signoff applies and expects
+to fail, as the table gives.
+
+| fault | configuration | expected to fail | result |
+|---|---|---|---|
+| `tests/faults/sink_ratio_swapped.patch`, the comparator's sinks swapped | `signoff/lapzrect.toml` | cmp_turnoff_delay | caught in S1 |
+| `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | t_1v0_us nan at every corner (section 9.6) |
+| `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
+
+A whole run of `.ci/run` has not been made on this revision. The last one,
+on an earlier revision from a clean clone, took 2145 s on 8 cores, over the
+30 minutes that CI aims at, and the 30 mismatch searches took most of it.
+
+### 10.2 Benches
+
+The table lists the benches and the rows they serve.
+
+| bench | kind | rows |
+|---|---|---|
+| `bench/rectify` | command | pce_typical, pce, pce_mismatch, reverse_charge, turnoff_delay, active_current, pce_stretch, and the own rows at each corner's own VCC |
+| `bench/idle` | command | idle_current, idle_every_corner |
+| `bench/coldstart` | command | cold_start, well_forward_start |
+| `bench/cmp.sp` | deck | cmp_turnoff_delay, cmp_trip_offset |
+| `bench/model` | command | model_gap, model_sweep_pce, model_cold_start |
+
+`bench/rectify` searches the drive amplitude by secant steps until VCC
+settles at the target, with mean VCC within 0.5% and store power within 1%
+of the load's over the last 20 periods. The first drive comes from the
+Fourier fundamental of the clamped terminal with the clamp 0.1 V above VCC,
+the plate starts in the steady state of that drive, and the first transient
+carries a kick of half the amplitude that decays over three periods. The
+first transient runs 72 periods. Each later one starts with the plate and
+every inner node of the rectifier where the last active transient crossed
+zero, so the comparators hold their bias from the first period, and it runs
+40 periods. A transient whose gates stop, or whose VCC at the end falls
+below 80% of the target, is kept out of the secant, and the search stops
+after six transients. The searches settle in two transients at tt and ff_hot
+and in three at ss_cold (design note 15). One extracted transient of 72
+periods takes about 100 s at tt.
+
+`bench/coldstart` prints t_1v0_us, takeover_vcc_v (the mean VCC of the
+first period in which the switches pass net forward charge) and
+passive_plateau_v. `bench/cmp.sp` drives one comparator, loaded by its
+driver and switch, through 100 Ohm at the corner's VCC and at a plateau
+point (VCC 0.5 V, VDDC 0.95 V).
+
+The figures are computed in `meas/` from waveforms written by ngspice. The
+rectify, coldstart and idle transients use the damped trapezoidal rule
+(design note 5). The reverse
+charge averages adjacent samples before it splits the switch current, which
+cancels the step-to-step alternation of that rule. Design note 12 gives its
+convergence.
+
+## 11. Open items
+
+The following stand in `signoff/pending`, each with its reason:
+
+- reverse_charge and turnoff_delay at ss_cold, VCC 1.0 V, on the extracted
+  core (8.86% and 11.3 ns, against 3.6% and 7.4 ns on the schematic), with
+  the two own rows of the same figures and the reverse_charge row of the
+  core's configuration. Five attempts are recorded in design notes 8 and
+  14, and a larger lead closes the switch twice at ff_hot.
+- vmax_device at ff_hot with VCC at 1.8 V (1.971 V on the extracted core,
+  1.94 V on the schematic), the AC crest before the switch closes. A 3x
+  hysteresis sink gave 1.928 V on the schematic.
+- well_forward_start at tt (0.690 V), not yet attempted.
+- restart_after_silence, finding N1 (section 6.3).
+- crossing_en_fall_1v8, crossing_mismatch_ss_cold, crossing_well_forward
+  and crossing_tt_vcc_1v8 (section 7).
+
+model_gap, model_sweep_pce and the planted fault that moves a model figure
+left the list with this revision (section 9).
