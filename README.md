@@ -41,25 +41,23 @@ The blocks are described in section 1 of `doc/datasheet.md`.
 ## 2. Results
 
 The table lists the rows of the specification and the project's own rows.
-The transistor rows come from one run of `signoff run signoff/lapzrect.toml`,
-made before the model bench was added, with the core extracted (signoff
-labels these rows "schematic" because the cold path and the store have no
-layout). The model rows come from `signoff sim signoff/lapzrect.toml model
---corner tt --samples 0 --out build/try_model` and from the same command at
-ss_cold and ff_hot (`--out build/try_model_ss`, `build/try_model_ff`). Where
-a row has three figures they are given in the order tt, ss_cold, ff_hot.
-Rows marked open stand in `signoff/pending` with their reason.
+Every figure comes from the whole of CI on this revision, `.ci/run` on a
+clean clone with an empty HOME (1707 s on 8 cores), in its `signoff run
+signoff/lapzrect.toml`. The core is extracted there, and signoff labels the
+transistor rows "schematic" because the cold path and the store have no
+layout. Where a row has three figures they are given in the order tt,
+ss_cold, ff_hot. Rows marked open stand in `signoff/pending` with their reason.
 
 | row | bench, corner | limit | figure | view | status |
 |---|---|---|---|---|---|
 | pce_typical | rectify, tt, VCC 1.2 V | at least 65% | 80.2% | core extracted | met |
-| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.2 / 80.6 / 78.8% | core extracted | met |
+| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.2 / 80.5 / 78.8% | core extracted | met |
 | pce_mismatch | rectify, tt, VCC 1.2 V, worst of 30 samples | at least 60% | 79.7% (sample 21) | core extracted | met |
-| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 8.86% | core extracted | open |
+| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 8.87% | core extracted | open |
 | turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 11.3 ns | core extracted | open |
 | idle_current | idle, tt, worst of three silences | at most 5 nA | 0.10 nA | core extracted | met |
-| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.2 uA | core extracted | met |
-| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 5.0 / 7.7 / 3.6 us | core extracted | met |
+| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.3 uA | core extracted | met |
+| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 5.0 / 8.1 / 3.5 us | core extracted | met |
 | model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.06 pp (80.14% against 80.20%) | model | met |
 | pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.2% | core extracted | met |
 | model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.3 / 75.5 / 75.4% | model | met |
@@ -67,9 +65,9 @@ Rows marked open stand in `signoff/pending` with their reason.
 | vmax_device (own) | rectify, own VCC | at most 1.95 V | 1.45 / 1.35 / 1.97 V | core extracted | open |
 | gate_pulses (own) | rectify, own VCC | exactly 1 | 1 | core extracted | met |
 | pce_own_vcc (own) | rectify, own VCC | at least 65% | 80.2 / 74.4 / 74.9% | core extracted | met |
-| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.65 / 8.86 / 0.77% | core extracted | open |
-| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -5.3 / 11.3 / -16.4 ns | core extracted | open |
-| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.27 / 0.24 V | core extracted | met |
+| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.67 / 8.87 / 0.76% | core extracted | open |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -5.3 / 11.3 / -16.5 ns | core extracted | open |
+| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.27 / 0.23 V | core extracted | met |
 | well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.69 / 0.60 V | core extracted | open |
 | idle_every_corner (own) | idle, every corner | at most 100 nA | 0.10 / 0.06 / 13.1 nA | core extracted | met |
 | cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / 5.2 / -6.4 ns | schematic cells | met |

@@ -117,20 +117,18 @@ runs.
 
 | run | command | view |
 |---|---|---|
-| S1 | `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
-| S2 | `signoff run signoff/lapzrect_core.toml` | layout checks, core extracted |
+| S1 | `.ci/run` on a clean clone of this revision with an empty HOME, its `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
+| S2 | the same `.ci/run`, its `signoff run signoff/lapzrect_core.toml` | layout checks, core extracted |
 | S3 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --schematic` | schematic |
 | M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model` | model, block benches and transistor search on the extracted core |
 | M2 | `signoff sim signoff/lapzrect.toml model --corner ss_cold --samples 0 --out build/try_model_ss` | model, block benches on the extracted core |
 | M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff` | model, block benches on the extracted core |
 | A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at` | core extracted |
 
-S1 is one full run made before the model bench and the drive search of
-design note 15 were added. It took 33 minutes of wall time on 8 cores that
-were shared with other simulations. Design note 15 gives the effect of the
-new search on PCE, reverse charge and turn-off delay as less than 0.02 points
-and 0.1 ns. M1 to M3 and A1 were run on this revision. No full sign-off run
-has been made on this revision (section 10).
+S1 and S2 are the whole of CI on this revision, run once on a clean clone
+with an empty HOME, which took 1707 s on 8 cores (section 10). M1 to M3 and
+A1 were run on this revision while it was built, and S1 gives exactly the
+model figures of M1 to M3.
 
 The core is the extracted netlist in S1 and in every run after it. The
 sign-off tool still labels the transistor rows "on the schematic", because
@@ -148,18 +146,18 @@ corners at which the row is judged. Rows marked open stand in
 | pce | rectify, VCC 1.2 V, every corner | 80.2% | 78.8% (ff_hot) | core extracted | at least 65% (specification) | met | S1 |
 | pce_mismatch | rectify, VCC 1.2 V, worst of 30 samples | 79.7% (sample 21) | tt only | core extracted | at least 60% (specification) | met | S1 |
 | pce_stretch | rectify, VCC 1.2 V | 80.2% | tt only | core extracted | at least 80% (specification, stretch) | met | S1 |
-| reverse_charge | rectify, VCC 1.0 V | not judged | 8.86% (ss_cold) | core extracted | at most 5% (specification) | open | S1, S2 |
+| reverse_charge | rectify, VCC 1.0 V | not judged | 8.87% (ss_cold) | core extracted | at most 5% (specification) | open | S1, S2 |
 | turnoff_delay | rectify, VCC 1.0 V | not judged | 11.3 ns (ss_cold) | core extracted | at most 10 ns (specification) | open | S1 |
 | idle_current | idle, worst of three silences | 0.10 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
-| active_current | rectify, VCC 1.2 V | 10.2 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
-| cold_start | coldstart, drive that settles 1.2 V | 5.0 us | 7.7 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
-| model_gap | model against rectify, VCC 1.2 V | 0.06 pp | tt only | model | at most 3 pp (specification) | met | M1 |
-| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.3% (1.8 V) | 74.3% (tt) | model | at least 60% (specification, stretch) | met | M1, M2, M3 |
-| model_cold_start (own) | model, drive that settles 1.2 V | 6.28 us | 11.6 us (ss_cold) | model | at most 500 us (own) | met | M1, M2, M3 |
+| active_current | rectify, VCC 1.2 V | 10.3 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
+| cold_start | coldstart, drive that settles 1.2 V | 5.0 us | 8.1 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
+| model_gap | model against rectify, VCC 1.2 V | 0.06 pp | tt only | model | at most 3 pp (specification) | met | S1, M1 |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.3% (1.8 V) | 74.3% (tt) | model | at least 60% (specification, stretch) | met | S1, M1 to M3 |
+| model_cold_start (own) | model, drive that settles 1.2 V | 6.28 us | 11.6 us (ss_cold) | model | at most 500 us (own) | met | S1, M1 to M3 |
 | vmax_device (own) | rectify, own VCC | 1.45 V | 1.97 V (ff_hot) | core extracted | at most 1.95 V (own, device rating) | open | S1 |
 | gate_pulses (own) | rectify, own VCC | 1 | 1 | core extracted | exactly 1 (own) | met | S1 |
 | pce_own_vcc (own) | rectify, own VCC | 80.2% | 74.4% (ss_cold) | core extracted | at least 65% (own) | met | S1 |
-| reverse_charge_own_vcc (own) | rectify, own VCC | 0.65% | 8.86% (ss_cold) | core extracted | at most 5% (own) | open | S1 |
+| reverse_charge_own_vcc (own) | rectify, own VCC | 0.67% | 8.87% (ss_cold) | core extracted | at most 5% (own) | open | S1 |
 | turnoff_delay_own_vcc (own) | rectify, own VCC | -5.3 ns | 11.3 ns (ss_cold) | core extracted | at most 10 ns (own) | open | S1 |
 | well_forward (own) | rectify, own VCC, tt and ff_hot | 0.27 V | 0.27 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
 | well_forward_start (own) | coldstart, tt and ff_hot | 0.69 V | 0.69 V (tt) | core extracted | at most 0.6 V (own) | open | S1 |
@@ -183,19 +181,19 @@ The rectify bench prints the following figures at tt with VCC settled at
 | figure | value |
 |---|---|
 | PCE (pce_pct) | 80.2% |
-| input and output power (pin_uw, pout_uw) | 90.0 uW, 72.2 uW |
-| drive amplitude of the BVD source (drive_v) | 1.441 V |
-| reverse charge (reverse_charge_pct) | 0.65% |
+| input and output power (pin_uw, pout_uw) | 90.2 uW, 72.3 uW |
+| drive amplitude of the BVD source (drive_v) | 1.442 V |
+| reverse charge (reverse_charge_pct) | 0.67% |
 | high-side forward charge over the charge delivered (hs_share_pct) | 106% |
 | turn-off delay (turnoff_delay_ns) | -5.3 ns |
 | turn-on delay (turnon_delay_ns) | 10.1 ns |
-| control current (ctrl_current_ua) | 10.2 uA |
+| control current (ctrl_current_ua) | 10.3 uA |
 | highest voltage across a core device (vmax_device_v) | 1.45 V |
 | forward bias of a p+ node over its well (well_forward_v) | 0.27 V |
 
 The figure shows two carrier periods of the final rectify transient of S1 at
 tt, drawn by `doc/plot_rectify.py` from that run's rectify record. Each
-switch conducts for about 25 ns after a turn-on spike of 2.8 mA and opens
+switch conducts for about 25 ns after a turn-on spike of about 2.5 mA and opens
 about 5 ns before its current reverses.
 
 ![Two carrier periods at tt, S1, extracted core](rectify_tt.png)
@@ -242,8 +240,8 @@ figures at each corner, with the model's time from M1 to M3 beside them.
 | corner | time to 1.0 V, S1 | time to 1.0 V, model | passive plateau, EN low, S1 | well forward bias, S1 |
 |---|---|---|---|---|
 | tt | 5.0 us | 6.28 us | 0.45 V | 0.69 V |
-| ss_cold | 7.7 us | 11.6 us | 0.38 V | printed, not judged |
-| ff_hot | 3.6 us | 4.29 us | 0.56 V | 0.60 V |
+| ss_cold | 8.1 us | 11.6 us | 0.37 V | 0.75 V, printed, not judged |
+| ff_hot | 3.5 us | 4.29 us | 0.56 V | 0.60 V |
 
 The switches pass net forward charge from the first carrier period at every
 corner (takeover_vcc_v below 1 mV), because the switch gates rest near 0 V
@@ -330,7 +328,7 @@ gives the results of S2.
 | LVS | 62 devices and 13 ports match |
 | extraction | 686 fF of wiring capacitance |
 | planted layout fault (a missing via to the low-side gates) | caught by LVS |
-| reverse_charge at ss_cold, VCC 1.0 V | 8.86% (open) |
+| reverse_charge at ss_cold, VCC 1.0 V | 8.87% (open) |
 
 ![The drawn core](layout.png)
 
@@ -489,8 +487,8 @@ The model's control current follows the transistors' to within about 5%
 (7.70 against 7.34 uA at 1.0 V, 27.9 against 29.1 uA at 1.8 V, A1). Its
 reverse charge does not track theirs (0.78% against 4.65% at 1.0 V, 4.29%
 against 0.88% at 1.8 V), and no row judges it. At 1.2 V the model's PCE at
-ss_cold and ff_hot (M2, M3) is within 0.1 points of S1's transistor figures
-of 80.6% and 78.8%. Its cold start is slower than the transistors' at every
+ss_cold and ff_hot (M2, M3) is within 0.15 points of S1's transistor figures
+of 80.5% and 78.8%. Its cold start is slower than the transistors' at every
 corner (section 6.1).
 
 The control block bench closes the gate twice at its 1.8 V point at tt
@@ -543,7 +541,8 @@ verdict, after the three model runs of the planted copy) the planted copy
 gave t_1v0_us = nan at every corner, with the model's PCE at VCC 1.2 V down
 to 9.3%, 14.2% and 5.9% (tt, ss_cold, ff_hot). At tt the transistor search
 of the same run read 10.4%, so the model follows the transistors through the
-fault to 1.1 points.
+fault to 1.1 points. In S1 the faults check planted it again and
+caught it through model_cold_start.
 
 ## 10. Verification and CI
 
@@ -564,12 +563,18 @@ to fail, as the table gives.
 | fault | configuration | expected to fail | result |
 |---|---|---|---|
 | `tests/faults/sink_ratio_swapped.patch`, the comparator's sinks swapped | `signoff/lapzrect.toml` | cmp_turnoff_delay | caught in S1 |
-| `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | t_1v0_us nan at every corner (section 9.6) |
+| `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | caught in S1 (section 9.6) |
 | `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
 
-A whole run of `.ci/run` has not been made on this revision. The last one,
-on an earlier revision from a clean clone, took 2145 s on 8 cores, over the
-30 minutes that CI aims at, and the 30 mismatch searches took most of it.
+The whole of `.ci/run` ran once on this revision, on a clean clone with an
+empty HOME (S1 and S2). The commit that followed it brought its figures
+into this page and the README, redrew `rectify_tt.png` and `corners.png`
+from it and updated the figures in the reasons of `signoff/pending`, and
+changed nothing else. The run took 1707 s on 8 cores, within the 30 minutes
+that CI aims at, with the core's configuration running beside the
+rectifier's. Both configurations end SIGNOFF OPEN, every failing item stands
+in `signoff/pending`, and the faults check catches all three planted
+faults.
 
 ### 10.2 Benches
 
@@ -616,11 +621,11 @@ convergence.
 The following stand in `signoff/pending`, each with its reason:
 
 - reverse_charge and turnoff_delay at ss_cold, VCC 1.0 V, on the extracted
-  core (8.86% and 11.3 ns, against 3.6% and 7.4 ns on the schematic), with
+  core (8.87% and 11.3 ns, against 3.6% and 7.4 ns on the schematic), with
   the two own rows of the same figures and the reverse_charge row of the
   core's configuration. Five attempts are recorded in design notes 8 and
   14, and a larger lead closes the switch twice at ff_hot.
-- vmax_device at ff_hot with VCC at 1.8 V (1.971 V on the extracted core,
+- vmax_device at ff_hot with VCC at 1.8 V (1.968 V on the extracted core,
   1.94 V on the schematic), the AC crest before the switch closes. A 3x
   hysteresis sink gave 1.928 V on the schematic.
 - well_forward_start at tt (0.690 V), not yet attempted.
