@@ -104,7 +104,7 @@ def first_drive(vcc, rload, frequency, bvd):
     of that wave's fundamental and the drop on Rm, with the in-phase part
     raised where it falls short of the load power at FIRST_GUESS_PCE. The
     drive starts at phase 0, so the current starts at minus the drive's
-    lead on it, and Cm holds its integral.
+    phase advance on it, and Cm holds its integral.
     """
     omega    = 2 * math.pi * frequency
     clamp    = vcc + CLAMP_DROP
@@ -128,15 +128,22 @@ def first_drive(vcc, rload, frequency, bvd):
 
     power   = vcc * vcc / rload / FIRST_GUESS_PCE
     inphase = motional * bvd["RM"] + max(sine, 2 * power / motional)
-    lead    = math.atan2(cosine, inphase)
+    advance = math.atan2(cosine, inphase)
     state   = {"phase":   0.0,
-               "current": motional * math.sin(-lead),
-               "voltage": -motional / (omega * bvd["CM"]) * math.cos(-lead)}
+               "current": motional * math.sin(-advance),
+               "voltage": -motional / (omega * bvd["CM"]) * math.cos(-advance)}
     return math.hypot(inphase, cosine), state
 
 
 def first_amplitude(vcc, rload, frequency, bvd):
     return first_drive(vcc, rload, frequency, bvd)[0]
+
+
+def amplitude_slope(vcc, rload, frequency, bvd):
+    """dA/dVCC of the first drive, the secant's step while it has one point."""
+    rise = (first_amplitude(1.01 * vcc, rload, frequency, bvd)
+            - first_amplitude(vcc, rload, frequency, bvd))
+    return rise / (0.01 * vcc)
 
 
 # ----------------------------------------------------------------------------
@@ -319,7 +326,7 @@ def search(settings):
     # The first transient starts with cold comparators, whose bias starts
     # only on a crest a pfet threshold above VCC, so its drive is kicked.
     state["kick"] = FIRST_KICK * amplitude
-    slope     = (first_amplitude(1.01 * target, *arguments) - amplitude) / (0.01 * target)
+    slope     = amplitude_slope(target, *arguments)
     nodes     = circuit_nodes(settings)
     active, passive = [], []
 

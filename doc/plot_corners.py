@@ -30,15 +30,27 @@ class PlotError(Exception):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def signoff_entries():
-    """[[spec]] rows and [[corner]] entries of the configuration and its include."""
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def signoff_config():
+    """[[spec]] rows by name and [[corner]] entries of the configuration and its include."""
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((REPO / config["include"]).read_text())
     specs  = {row["name"]: row for row in config.get("spec", []) + limits.get("spec", [])}
+    return specs, limits["corner"]
+
+
+def signoff_entries():
+    """The plotted rows, each with its max, and the corners."""
+    specs, corners = signoff_config()
     for name, _ in ROWS:
         if "max" not in specs.get(name, {}):
             raise PlotError(f"{CONFIG}: no max for the {name} row")
-    return specs, limits["corner"]
+    return specs, corners
 
 
 def read_values(path):
@@ -104,9 +116,7 @@ def main(path, output):
     # signoff names the run schematic while the cold path and store have no
     # layout, though the core is extracted, so the title names no view
     figure.suptitle("lapzrect at each corner's own VCC", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, output)
 
 
 if __name__ == "__main__":

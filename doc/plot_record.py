@@ -8,7 +8,6 @@
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,15 +19,11 @@ REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 from meas.model import (SWEEP_COLUMNS, ModelError, read_columns, read_record,   # noqa: E402
                         time_to)
+from plot_corners import CONFIG, PlotError, save, signoff_config                 # noqa: E402
 
-CONFIG           = REPO / "signoff" / "lapzrect.toml"
 TRANSISTOR_VCCS  = ("1.0", "1.2", "1.8")
 COLD_START_LEVEL = 1.0
 FIGURE_LINE      = re.compile(r"(\w+) = (\S+)")
-
-
-class PlotError(Exception):
-    """An input that cannot be plotted."""
 
 
 # ----------------------------------------------------------------------------
@@ -37,12 +32,10 @@ class PlotError(Exception):
 
 def spec_limit(name, bound):
     """min or max of a [[spec]] row in the sign-off configuration or its include."""
-    config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((REPO / config["include"]).read_text())
-    for row in config.get("spec", []) + limits.get("spec", []):
-        if row["name"] == name and bound in row:
-            return float(row[bound])
-    raise PlotError(f"{CONFIG}: no {bound} for the {name} row")
+    row = signoff_config()[0].get(name, {})
+    if bound not in row:
+        raise PlotError(f"{CONFIG}: no {bound} for the {name} row")
+    return float(row[bound])
 
 
 def read_sweep(path):
@@ -101,9 +94,7 @@ def plot_pce_vcc(sweep, points, output):
     axis.set_ylabel("PCE (%)")
     axis.legend(fontsize=8, loc="center left")
     axis.set_title("lapzrect PCE against settled VCC at tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, output)
 
 
 def plot_pce_drive(sweep, output):
@@ -117,9 +108,7 @@ def plot_pce_drive(sweep, output):
     vcc.set_ylabel("VCC (V)")
     vcc.set_xlabel("drive amplitude (V)")
     figure.suptitle("lapzrect model at tt, settled against drive amplitude", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, output)
 
 
 def plot_coldstart(record, output):
@@ -137,9 +126,7 @@ def plot_coldstart(record, output):
     axis.set_ylabel("VCC (V)")
     axis.legend(fontsize=8, loc="lower right")
     axis.set_title("lapzrect model cold start at tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, output)
 
 
 def main(model_folder, rectify_folder, output):

@@ -177,7 +177,7 @@ def control_table(points):
         rows.append({"vcc": point["vcc"],
                      "t_on": max(0.0, point["turnon_delay_ns"]) * 1e-9,
                      "t_off": 0.0 if early else point["turnoff_delay_ns"] * 1e-9,
-                     "lead": max(0.0, point["trip_offset_mv"]) * 1e-3 if early else 0.0,
+                     "opening": max(0.0, point["trip_offset_mv"]) * 1e-3 if early else 0.0,
                      "qctrl": float(point["qctrl"])})
     return {"rows": rows, "vmin": working[0]["vcc"],
             "double_pulses": sum(point["pulses"] > 1 for point in working)}
@@ -207,7 +207,7 @@ def write_scalars(path, scalars):
 
 def write_control(path, rows):
     lines = [f"{len(rows)}"]
-    lines += [f"{row['vcc']:.9g} {row['t_on']:.9g} {row['t_off']:.9g} {row['lead']:.9g} "
+    lines += [f"{row['vcc']:.9g} {row['t_on']:.9g} {row['t_off']:.9g} {row['opening']:.9g} "
               f"{row['qctrl']:.9g}" for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -21,7 +21,7 @@ module lapzrect_model;
 
   // control table in vcc
   int  control_rows;
-  real control_vcc[], control_ton[], control_toff[], control_lead[];
+  real control_vcc[], control_ton[], control_toff[], control_opening[];
   real control_qctrl[];
 
   // passive and closed-switch table, vcc outer and vd inner
@@ -46,11 +46,11 @@ module lapzrect_model;
     DT, OMEGA, AMPLITUDE, DAMPING, DT_LM, DT_CM, C0, DT_CSTORE, GLOAD,
     // values inside one step
     T_START, SIGN, U, VD, G, IIN, IOUT, DIIN, DIOUT, DICL, IB, OUT, ICTRL, V_OLD, VCC_OLD,
-    LEAD,
+    OPENING,
     NEXT_EVENT,
     // control cell, each value BASE + VCC * vcc
     CONTROL_LOW, CONTROL_HIGH,
-    TON_BASE, TON_VCC, TOFF_BASE, TOFF_VCC, LEAD_BASE, LEAD_VCC,
+    TON_BASE, TON_VCC, TOFF_BASE, TOFF_VCC, OPENING_BASE, OPENING_VCC,
     ICTRL_BASE, ICTRL_VCC,
     // passive cell, each current BASE + VCC * vcc + vd * (VD + MIXED * vcc)
     PASSIVE_VCC_LOW, PASSIVE_VCC_HIGH, PASSIVE_VD_LOW, PASSIVE_VD_HIGH,
@@ -93,8 +93,8 @@ module lapzrect_model;
     t_off_at = r[TOFF_BASE] + r[TOFF_VCC] * vcc;
   endfunction
 
-  function real lead_at(input real vcc);
-    lead_at = r[LEAD_BASE] + r[LEAD_VCC] * vcc;
+  function real opening_at(input real vcc);
+    opening_at = r[OPENING_BASE] + r[OPENING_VCC] * vcc;
   endfunction
 
   // Row pair around vcc, held at the ends. The cell is cut at vmin so that
@@ -112,14 +112,14 @@ module lapzrect_model;
     r[CONTROL_HIGH] = (k == control_rows) ? HUGE : control_vcc[k];
 
     width = (a == b) ? 1.0 : control_vcc[b] - control_vcc[a];
-    r[TON_VCC]    = (control_ton[b]   - control_ton[a])   / width;
-    r[TOFF_VCC]   = (control_toff[b]  - control_toff[a])  / width;
-    r[LEAD_VCC]   = (control_lead[b]  - control_lead[a])  / width;
-    r[ICTRL_VCC]  = (control_qctrl[b] - control_qctrl[a]) / width * 2.0 * frequency;
-    r[TON_BASE]   = control_ton[a]  - r[TON_VCC]  * control_vcc[a];
-    r[TOFF_BASE]  = control_toff[a] - r[TOFF_VCC] * control_vcc[a];
-    r[LEAD_BASE]  = control_lead[a] - r[LEAD_VCC] * control_vcc[a];
-    r[ICTRL_BASE] = control_qctrl[a] * 2.0 * frequency - r[ICTRL_VCC] * control_vcc[a];
+    r[TON_VCC]      = (control_ton[b]     - control_ton[a])     / width;
+    r[TOFF_VCC]     = (control_toff[b]    - control_toff[a])    / width;
+    r[OPENING_VCC]  = (control_opening[b] - control_opening[a]) / width;
+    r[ICTRL_VCC]    = (control_qctrl[b]   - control_qctrl[a])   / width * 2.0 * frequency;
+    r[TON_BASE]     = control_ton[a]     - r[TON_VCC]     * control_vcc[a];
+    r[TOFF_BASE]    = control_toff[a]    - r[TOFF_VCC]    * control_vcc[a];
+    r[OPENING_BASE] = control_opening[a] - r[OPENING_VCC] * control_vcc[a];
+    r[ICTRL_BASE]   = control_qctrl[a] * 2.0 * frequency - r[ICTRL_VCC] * control_vcc[a];
 
     works = (vcc >= vmin);
     if (works && vmin > r[CONTROL_LOW])
@@ -232,7 +232,7 @@ module lapzrect_model;
         close_pending[s] = 0;
         pulses[s]++;
         u = (s == P) ? x[V] : -x[V];
-        if (u - x[VCC] <= lead_at(x[VCC])) begin
+        if (u - x[VCC] <= opening_at(x[VCC])) begin
           open_pending[s] = 1;
           open_at[s]      = x[T] + ((t_off_at(x[VCC]) > 0.0) ? t_off_at(x[VCC]) : 0.0);
         end
@@ -250,7 +250,7 @@ module lapzrect_model;
     end
   endtask
 
-  // u - vcc - lead fell through zero with the switch closed
+  // u - vcc - opening fell through zero with the switch closed
   task falling(input int s, input real start_margin, input real end_margin);
     open_pending[s] = 1;
     open_at[s]      = r[T_START] + r[DT] * start_margin / (start_margin - end_margin)
@@ -391,13 +391,13 @@ module lapzrect_model;
       if (-x[V] > x[VCC] && -r[V_OLD] <= r[VCC_OLD])
         rising(N, -r[V_OLD] - r[VCC_OLD], -x[V] - x[VCC]);
       if (watching) begin
-        r[LEAD] = lead_at(r[VCC_OLD]);
+        r[OPENING] = opening_at(r[VCC_OLD]);
         if (closed[P] && !open_pending[P]
-            && x[V] - x[VCC] <= r[LEAD] && r[V_OLD] - r[VCC_OLD] > r[LEAD])
-          falling(P, r[V_OLD] - r[VCC_OLD] - r[LEAD], x[V] - x[VCC] - r[LEAD]);
+            && x[V] - x[VCC] <= r[OPENING] && r[V_OLD] - r[VCC_OLD] > r[OPENING])
+          falling(P, r[V_OLD] - r[VCC_OLD] - r[OPENING], x[V] - x[VCC] - r[OPENING]);
         if (closed[N] && !open_pending[N]
-            && -x[V] - x[VCC] <= r[LEAD] && -r[V_OLD] - r[VCC_OLD] > r[LEAD])
-          falling(N, -r[V_OLD] - r[VCC_OLD] - r[LEAD], -x[V] - x[VCC] - r[LEAD]);
+            && -x[V] - x[VCC] <= r[OPENING] && -r[V_OLD] - r[VCC_OLD] > r[OPENING])
+          falling(N, -r[V_OLD] - r[VCC_OLD] - r[OPENING], -x[V] - x[VCC] - r[OPENING]);
       end
     end
 

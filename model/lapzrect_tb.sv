@@ -114,7 +114,7 @@ module lapzrect_tb;
   task automatic read_control(input string file);
     int    fd, number, rows;
     string line, rest;
-    real   vcc, t_on, t_off, lead, qctrl;
+    real   vcc, t_on, t_off, opening, qctrl;
 
     fd     = open_file(file, "r");
     number = 0;
@@ -127,7 +127,7 @@ module lapzrect_tb;
     model.control_vcc   = new[rows];
     model.control_ton   = new[rows];
     model.control_toff  = new[rows];
-    model.control_lead  = new[rows];
+    model.control_opening = new[rows];
     model.control_qctrl = new[rows];
 
     for (int k = 0; k < rows; k++) begin
@@ -135,16 +135,16 @@ module lapzrect_tb;
       if (line == "")
         $fatal(1, "model: %s: %0d rows declared, %0d found", file, rows, k);
       rest = "";
-      if ($sscanf(line, "%g %g %g %g %g %s", vcc, t_on, t_off, lead, qctrl, rest) != 5)
-        $fatal(1, "model: %s line %0d: vcc t_on t_off lead qctrl expected", file, number);
+      if ($sscanf(line, "%g %g %g %g %g %s", vcc, t_on, t_off, opening, qctrl, rest) != 5)
+        $fatal(1, "model: %s line %0d: vcc t_on t_off opening qctrl expected", file, number);
       if (k > 0 && vcc <= model.control_vcc[k - 1])
         $fatal(1, "model: %s line %0d: vcc is not strictly ascending", file, number);
-      if (t_off < 0.0 || lead < 0.0)
-        $fatal(1, "model: %s line %0d: t_off and lead must not be negative", file, number);
+      if (t_off < 0.0 || opening < 0.0)
+        $fatal(1, "model: %s line %0d: t_off and opening must not be negative", file, number);
       model.control_vcc[k]   = vcc;
       model.control_ton[k]   = t_on;
       model.control_toff[k]  = t_off;
-      model.control_lead[k]  = lead;
+      model.control_opening[k] = opening;
       model.control_qctrl[k] = qctrl;
     end
     expect_end(file, fd, number, rows);

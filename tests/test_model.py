@@ -113,14 +113,14 @@ def test_lowest_working_vcc(order):
     assert table["double_pulses"] == 1
     assert [row["vcc"] for row in table["rows"]] == [0.7, 1.0, 1.8]
     assert table["rows"][0]["t_off"] == 0.0
-    assert table["rows"][0]["lead"] == pytest.approx(1e-3)
+    assert table["rows"][0]["opening"] == pytest.approx(1e-3)
 
 
 def test_late_opening_is_a_delay():
     points = control_points([(1.0, 1), (1.8, 1)])
     points[1] |= {"turnoff_delay_ns": 4.0, "trip_offset_mv": -2.0}
     rows = model.control_table(points)["rows"]
-    assert rows[1]["t_off"] == pytest.approx(4e-9) and rows[1]["lead"] == 0.0
+    assert rows[1]["t_off"] == pytest.approx(4e-9) and rows[1]["opening"] == 0.0
 
 
 def test_a_gap_raises_the_lowest_working_vcc():

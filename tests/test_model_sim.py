@@ -9,12 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from meas.model import RECORD_COLUMNS
+
 REPO    = Path(__file__).resolve().parent.parent
 CASES   = REPO / "tests" / "cases" / "model"
 SOURCES = (REPO / "model" / "lapzrect_model.sv", REPO / "model" / "lapzrect_tb.sv")
-
-RECORD_COLUMNS = ("period", "t", "amplitude", "vcc_end", "vcc_mean", "pin", "pout", "pload",
-                  "pstore", "ictrl", "qfwd", "qrev", "pulses_p", "pulses_n")
 
 # plate of bench/pzt_bvd.spice
 FREQUENCY = 4e6

@@ -4,9 +4,8 @@
 
 from pathlib import Path
 
+from cases.waveforms import PERIOD
 from meas.model import RECORD_COLUMNS
-
-PERIOD = 250e-9
 
 
 def write_table(path, names, rows):

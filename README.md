@@ -41,8 +41,8 @@ The blocks are described in section 1 of `doc/datasheet.md`.
 ## 2. Results
 
 The table lists the rows of the specification and the project's own rows.
-Every figure comes from the whole of CI on this revision, `.ci/run` on a
-clean clone with an empty HOME (1707 s on 8 cores), in its `signoff run
+Every figure comes from the whole of CI on commit 43b8f0e, `.ci/run` on
+a clean clone with an empty HOME (1707 s on 8 cores), in its `signoff run
 signoff/lapzrect.toml`. The core is extracted there, and signoff labels the
 transistor rows "schematic" because the cold path and the store have no
 layout. Where a row has three figures they are given in the order tt,

@@ -117,7 +117,7 @@ runs.
 
 | run | command | view |
 |---|---|---|
-| S1 | `.ci/run` on a clean clone of this revision with an empty HOME, its `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
+| S1 | `.ci/run` on a clean clone of commit 43b8f0e with an empty HOME, its `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
 | S2 | the same `.ci/run`, its `signoff run signoff/lapzrect_core.toml` | layout checks, core extracted |
 | S3 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --schematic` | schematic |
 | M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model` | model, block benches and transistor search on the extracted core |
@@ -125,10 +125,10 @@ runs.
 | M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff` | model, block benches on the extracted core |
 | A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at` | core extracted |
 
-S1 and S2 are the whole of CI on this revision, run once on a clean clone
-with an empty HOME, which took 1707 s on 8 cores (section 10). M1 to M3 and
-A1 were run on this revision while it was built, and S1 gives exactly the
-model figures of M1 to M3.
+S1 and S2 are the whole of CI on commit 43b8f0e, run on a clean clone with
+an empty HOME, which took 1707 s on 8 cores (section 10). M1 to M3 and A1
+were run while that commit was built, and S1 gives exactly the model
+figures of M1 to M3.
 
 The core is the extracted netlist in S1 and in every run after it. The
 sign-off tool still labels the transistor rows "on the schematic", because
@@ -378,8 +378,8 @@ both switches are open.
 
 A comparator closes its side t_on after the high terminal rises through
 VCC. It opens t_off after the terminal falls through VCC, or, where the
-block bench opened early, at the S level (lead) at which its gate opened in
-that bench, with no delay. t_on, t_off, lead and qctrl are interpolated in
+block bench opened early, at the S level (opening) at which its gate opened
+in that bench, with no delay. t_on, t_off, opening and qctrl are interpolated in
 VCC between the control points and held at the ends. Several gate closes in
 one period of a control point are timed as one pulse from the first close to
 the last open (design note 18).
@@ -396,7 +396,7 @@ run's own folder. The table lists the block benches.
 | switch | the core alone, the P gate held at VSS, 50 mV across the P side's high-side and low-side switch, DC sweep of VCC from 0.3 to 1.8 V | on-resistance of the high and low side, printed only |
 | passive | the whole rectifier with EN low, DC sweep of VCC from 0 to 1.8 V in 0.2 V steps and of the terminal's drop from -0.3 to 1.0 V in 50 mV steps, VDDC held at the higher of ACP and VCC | iin, iout |
 | closed | the core with the P gate held at VSS, on the passive grid | iclosed |
-| control | the whole rectifier with VCC held at 0.15, 0.3, 0.6, 1.0, 1.2, 1.5 and 1.8 V, the terminal driven by the plate's motional current as a sine current source across C0, with a start kick | per point t_on, t_off, lead, gate pulses and qctrl per side and period |
+| control | the whole rectifier with VCC held at 0.15, 0.3, 0.6, 1.0, 1.2, 1.5 and 1.8 V, the terminal driven by the plate's motional current as a sine current source across C0, with a start kick | per point t_on, t_off, opening level, gate pulses and qctrl per side and period |
 | store | AC at 4 MHz | Cstore |
 
 Below 1.2 V the control bench uses the motional current of the drive that
@@ -408,7 +408,7 @@ The plate's values are those of section 5.
 
 The table gives the control parameters that M1 wrote at tt.
 
-| VCC | t_on | t_off | lead | qctrl per side and period |
+| VCC | t_on | t_off | opening | qctrl per side and period |
 |---|---|---|---|---|
 | 0.15 V | 61.6 ns | 8.8 ns | none | 0.351 pC |
 | 0.3 V | 50.6 ns | none | 199 mV | 0.553 pC |
@@ -566,11 +566,11 @@ to fail, as the table gives.
 | `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | caught in S1 (section 9.6) |
 | `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
 
-The whole of `.ci/run` ran once on this revision, on a clean clone with an
-empty HOME (S1 and S2). The commit that followed it brought its figures
-into this page and the README, redrew `rectify_tt.png` and `corners.png`
-from it and updated the figures in the reasons of `signoff/pending`, and
-changed nothing else. The run took 1707 s on 8 cores, within the 30 minutes
+The whole of `.ci/run` ran on a clean clone of commit 43b8f0e with an empty
+HOME (S1 and S2). The commits after it brought its figures into this page
+and the README, redrew `rectify_tt.png` and `corners.png` from it, renamed
+the model's early-opening level and merged helpers that stood twice, with
+no change of behaviour. The run took 1707 s on 8 cores, within the 30 minutes
 that CI aims at, with the core's configuration running beside the
 rectifier's. Both configurations end SIGNOFF OPEN, every failing item stands
 in `signoff/pending`, and the faults check catches all three planted
@@ -624,7 +624,7 @@ The following stand in `signoff/pending`, each with its reason:
   core (8.87% and 11.3 ns, against 3.6% and 7.4 ns on the schematic), with
   the two own rows of the same figures and the reverse_charge row of the
   core's configuration. Five attempts are recorded in design notes 8 and
-  14, and a larger lead closes the switch twice at ff_hot.
+  14, and a larger output sink closes the switch twice at ff_hot.
 - vmax_device at ff_hot with VCC at 1.8 V (1.968 V on the extracted core,
   1.94 V on the schematic), the AC crest before the switch closes. A 3x
   hysteresis sink gave 1.928 V on the schematic.

@@ -217,12 +217,12 @@ and turn-off delay moved by less than 0.02 points and 0.1 ns.
 
 ## 16. Model switches that opened at one S slope for all VCC
 
-The first model took the comparator's early opening as a lead of -t_off
-times one S slope, the median over the block bench's points. The slopes
-there ranged from 0.3 to 37 mV/ns, so at 1.2 V the lead came to 76 mV, the
-switches opened long before the current fell and the model read 60 to 70%
-PCE with 30 to 40% reverse charge. Each control row now carries its own
-lead, the S level at which the gate opened in the block bench. The model
+The first model took the comparator's early opening as -t_off times one S
+slope, the median over the block bench's points. The slopes there ranged
+from 0.3 to 37 mV/ns, so at 1.2 V the switches opened with S still 76 mV
+above VCC, long before the current fell, and the model read 60 to 70% PCE
+with 30 to 40% reverse charge. Each control row now carries its own opening
+level, the S level at which the gate opened in the block bench. The model
 then read 80.10% against 80.19% on the transistors at tt.
 
 ## 17. Model cold start stalled with the switches in place of the diodes
@@ -246,3 +246,15 @@ rectify bench at ff_hot with VCC settled at 1.8 V shows one pulse, so the
 block bench's held VCC and sine current may overstate it. The model takes
 such a point as one pulse from the first close to the last open, and
 bench/model prints the number of such points (control_double_pulses).
+
+## 19. Passive-path sweep that stepped its sources at every point
+
+The passive block bench swept the whole rectifier with EN low over a 0.1 V
+by 25 mV grid, with VDDC left floating as on its hold capacitor. Outside
+signoff it took 40 s, but under signoff's HSPICE-compatibility setting
+(ngbehavior=hsa) nearly every point failed plain Newton and fell back to
+gmin and source stepping, and one sweep ran past 8 minutes. VDDC is now held
+at the higher of ACP and VCC, where the crest pfets and the switch
+replicas pass no current, and the grid is 0.2 V by 50 mV. The sweep then
+takes about 12 s at tt under signoff (`signoff sim signoff/lapzrect.toml
+model --corner tt`, extracted core).
