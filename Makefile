@@ -9,17 +9,20 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim idle cmp coldstart layout model test check clean
 
+# Every target that simulates through signoff builds the core's layout
+# first, because signoff/lapzrect.toml runs each row on its extracted GDS.
+
 # rectify at tt, every figure
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/lapzrect.toml rectify --corner tt --samples 0
 
-idle:
+idle: layout
 	$(SIGNOFF) sim signoff/lapzrect.toml idle --corner tt --samples 0
 
-cmp:
+cmp: layout
 	$(SIGNOFF) sim signoff/lapzrect.toml cmp --corner tt --samples 0
 
-coldstart:
+coldstart: layout
 	$(SIGNOFF) sim signoff/lapzrect.toml coldstart --corner tt --samples 0
 
 # the core's layout, GDS in build/layout
@@ -72,7 +75,7 @@ CROSSINGS := ss_hot:ss_hot:0:rectify,cmp,coldstart \
              mismatch:ss_cold:30:rectify
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	@status=0; for entry in $(CROSSINGS); do \
 	  set -- $$(echo $$entry | tr ':,' '  '); \
 	  folder=$$1; corner=$$2; samples=$$3; shift 3; \
@@ -86,7 +89,7 @@ crossings:
 # twice) is printed and recorded, and the plots are still drawn, while a
 # run that leaves no figures fails in the plot script.
 .PHONY: record corners
-record:
+record: layout
 	@$(SIGNOFF) sim signoff/lapzrect.toml model --corner tt --samples 0 \
 	  --out build/record/model || echo "record: the model run missed a row, see build/record/model"
 	@$(SIGNOFF) sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.2,1.8 \

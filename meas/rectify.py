@@ -18,13 +18,23 @@ COLUMNS = ("time", "acp", "acn", "sp", "sn", "vcc", "vddc", "gp", "gn", "vb",
 CORE_NODES    = ("acp", "acn", "sp", "sn", "vcc", "vddc", "gp", "gn", "vb")
 CONTROL_PORTS = ("ivddc", "ivcc", "isp", "isn", "ien")
 
+# voltage and current into the core of each control port; EN is tied to VCC
+# in the rectify bench's placement, so its voltage is vcc
+CONTROL_POWER = (("vddc", "ivddc"), ("vcc", "ivcc"), ("sp", "isp"), ("sn", "isn"),
+                 ("vcc", "ien"))
+
+# AC node and current of each high-side switch, whose VH side is tied to VCC
+HIGH_SIDES = (("acp", "ihsp"),
+              ("acn", "ihsn"))
+
 # gate, sensed tap and switch current of each high-side switch
 SWITCHES = (("gp", "sp", "ihsp"),
             ("gn", "sn", "ihsn"))
 
 FIGURES = ("pce_pct", "pin_uw", "pout_uw", "pload_uw", "pstore_uw", "vcc_v",
            "reverse_charge_pct", "hs_share_pct", "turnoff_delay_ns", "turnon_delay_ns",
-           "gate_pulses_max", "ctrl_current_ua", "vmax_device_v", "well_forward_v")
+           "gate_pulses_max", "ctrl_current_ua", "vmax_device_v", "well_forward_v",
+           "loss_ctrl_uw", "loss_hs_uw", "loss_rest_uw", "crest_v")
 
 # p+ nodes that sit in the switches' and cold path's well
 WELL_NODES = ("acp", "acn", "vcc")
@@ -201,6 +211,12 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
     well   = max(float(np.max(window[node] - window["vb"])) for node in WELL_NODES)
     nodes  = np.vstack([window[node] for node in CORE_NODES])
     spread = np.maximum(nodes.max(axis=0), 0.0) - np.minimum(nodes.min(axis=0), 0.0)
+    crest  = max(float(np.max(window[node] - vcc)) for node, _ in HIGH_SIDES)
+
+    # loss split: the control ports' power, the high-side switches'
+    # conduction and the rest of pin - pout
+    loss_ctrl = sum(mean(window[node] * window[current]) for node, current in CONTROL_POWER)
+    loss_hs   = sum(mean((window[node] - vcc) * window[current]) for node, current in HIGH_SIDES)
 
     return {
         "pce_pct":            100 * _ratio(pout, pin),
@@ -217,6 +233,10 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         "ctrl_current_ua":    1e6 * mean(sum(window[port] for port in CONTROL_PORTS)),
         "vmax_device_v":      float(spread.max()),
         "well_forward_v":     well,
+        "loss_ctrl_uw":       1e6 * loss_ctrl,
+        "loss_hs_uw":         1e6 * loss_hs,
+        "loss_rest_uw":       1e6 * (pin - pout - loss_ctrl - loss_hs),
+        "crest_v":            crest,
     }
 
 

@@ -29,12 +29,14 @@ CSTORE = 1e-9
 IDEAL_AMPLITUDE = 1.385
 SETTLED_PERIODS = 24
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
+    """The model compiled with iverilog; a missing Icarus fails every test here."""
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        pytest.fail(f"Icarus Verilog is not installed ({' and '.join(missing)} not on PATH); "
+                    ".ci/run installs it with apt-get", pytrace=False)
     image = tmp_path_factory.mktemp("model") / "lapzrect.vvp"
     done  = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
                            capture_output=True, text=True, timeout=120)

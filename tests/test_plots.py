@@ -2,19 +2,26 @@
 # test_plots.py  Datasheet plots from small records and values
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-pytest.importorskip("matplotlib", reason="the plot scripts need matplotlib, which CI does not install")
-
-from cases.plots import model_folder, rectify_folder, write_values  # noqa: E402
-from meas.model import SWEEP_COLUMNS                                 # noqa: E402
+from cases.plots import model_folder, rectify_folder, write_values
+from meas.model import SWEEP_COLUMNS
 
 DOC          = Path(__file__).resolve().parent.parent / "doc"
 RECORD_PLOTS = ("model_pce_vcc.png", "model_pce_drive.png", "model_coldstart.png")
+
+
+@pytest.fixture(autouse=True)
+def matplotlib_installed():
+    """The plot scripts need matplotlib; its absence fails every test here."""
+    if importlib.util.find_spec("matplotlib") is None:
+        pytest.fail(f"matplotlib is not installed for {sys.executable}; "
+                    "the plot scripts need it, and .ci/run installs it with pip", pytrace=False)
 
 
 def run_script(name, *args):

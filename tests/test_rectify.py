@@ -9,7 +9,7 @@ import pytest
 
 from cases.waveforms import FREQUENCY, PERIOD, RectifyCase
 from meas import rectify
-from meas.waveform import split_integral
+from meas.waveform import WaveformError, split_integral
 
 DELAY_TOL_NS = 0.1
 
@@ -238,6 +238,122 @@ def test_vmax_device_counts_ground(tmp_path):
     # with the gates idle no core node comes below 0.4 V
     figures = measure(RectifyCase(common=0.4, gating=False), tmp_path)
     assert figures["vmax_device_v"] == pytest.approx(2.0, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Loss split and crest
+# ----------------------------------------------------------------------------
+
+def hs_conduction(case):
+    """Conduction loss of both high-side switches without reverse charge.
+
+    Each forward lobe is a half sine from 1/8 to 3/8 of its half period,
+    -peak cos(2 phi) against the AC node's A sin(phi) for phi from pi/4 to
+    3 pi/4, which integrates to peak (2 sqrt(2) A / 3 - VCC) / omega.
+    """
+    peak, _ = case.lobes("p")
+    return peak * (2 * math.sqrt(2) * case.amplitude / 3 - case.vcc) / math.pi
+
+
+def control_power(case):
+    """Mean power into the control ports of a case without ripple or tap conductance."""
+    tap = case.amplitude / math.pi
+    volts = {"ivddc": case.vcc + case.headroom, "ivcc": case.vcc, "isp": tap, "isn": tap,
+             "ien": case.vcc}
+    return sum(volts[port] * current for port, current in case.control.items())
+
+
+@pytest.mark.parametrize("port, current", [
+    ("ivddc", 7.5e-6), ("ivcc", 1.25e-6), ("isp", 0.4e-6), ("isn", 0.65e-6), ("ien", 2.2e-6),
+])
+def test_loss_ctrl_per_port(tmp_path, port, current):
+    # VDDC sits 0.3 V over VCC, and EN, tied to VCC, must not read it
+    case    = RectifyCase(control={port: current}, control_ripple=0.0, headroom=0.3)
+    figures = measure(case, tmp_path)
+    assert figures["loss_ctrl_uw"] == pytest.approx(1e6 * control_power(case), rel=0.01)
+
+
+def test_loss_ctrl_is_the_mean_of_the_product(tmp_path):
+    # SP and SN draw g v while their node conducts: g A^2 / 4 each, against
+    # g A^2 / pi^2 from the product of the means, and nothing from a tap read
+    # against the other switch's current
+    case    = RectifyCase(control={}, control_ripple=0.0, tap_conductance=20e-6)
+    figures = measure(case, tmp_path)
+    assert figures["loss_ctrl_uw"] == pytest.approx(1e6 * 20e-6 * case.amplitude ** 2 / 2,
+                                                    rel=0.01)
+
+
+def test_loss_ctrl_with_every_port(tmp_path):
+    case    = RectifyCase(control_ripple=0.0, headroom=0.2)
+    figures = measure(case, tmp_path)
+    assert figures["loss_ctrl_uw"] == pytest.approx(1e6 * control_power(case), rel=0.01)
+
+
+def test_loss_hs_conduction(tmp_path):
+    case    = RectifyCase(reverse_pct={"p": 0.0, "n": 0.0})
+    figures = measure(case, tmp_path)
+    assert hs_conduction(case) > 0
+    assert figures["loss_hs_uw"] == pytest.approx(1e6 * hs_conduction(case), rel=0.01)
+
+
+def test_loss_hs_follows_each_switch_node(tmp_path):
+    # 0.3 V more on ACP alone adds 0.3 V times the forward current of ACP's switch
+    base    = RectifyCase(reverse_pct={"p": 0.0, "n": 0.0})
+    raised  = RectifyCase(reverse_pct={"p": 0.0, "n": 0.0}, offset=0.3)
+    forward = base.hs_share * base.vcc / base.load / 2
+    rise    = measure(raised, tmp_path)["loss_hs_uw"] - measure(base, tmp_path)["loss_hs_uw"]
+    assert rise == pytest.approx(1e6 * 0.3 * forward, rel=0.01)
+
+
+def test_loss_rest_closes_the_balance(tmp_path):
+    case    = RectifyCase(control_ripple=0.0, reverse_pct={"p": 0.0, "n": 0.0})
+    figures = measure(case, tmp_path)
+
+    pin  = case.amplitude * case.pzt_current * math.cos(case.pzt_phase) / 2
+    pout = case.vcc ** 2 / case.load
+    rest = pin - pout - control_power(case) - hs_conduction(case)
+    assert figures["loss_rest_uw"] == pytest.approx(1e6 * rest, abs=0.1)
+    assert figures["loss_rest_uw"] == pytest.approx(
+        figures["pin_uw"] - figures["pout_uw"] - figures["loss_ctrl_uw"] - figures["loss_hs_uw"],
+        rel=1e-9)
+
+
+def test_crest_of_the_sine(tmp_path):
+    figures = measure(RectifyCase(), tmp_path)
+    assert figures["crest_v"] == pytest.approx(1.6 - 1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("spikes, worst", [
+    ([("acp", 10 * PERIOD, 2.0), ("acn", 14 * PERIOD, 1.7)], 0.8),
+    ([("acp", 10 * PERIOD, 1.7), ("acn", 14 * PERIOD, 2.1)], 0.9),
+])
+def test_crest_worst_node(tmp_path, spikes, worst):
+    # at whole periods both AC nodes sit at 0 V and VCC at 1.2 V; the spike
+    # in period 2 lies before the window
+    case    = RectifyCase(spikes=spikes + [("acp", 2 * PERIOD, 3.5), ("acn", 2 * PERIOD, 3.5)])
+    figures = measure(case, tmp_path)
+    assert figures["crest_v"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_crest_against_vcc_at_the_moment(tmp_path):
+    # the ripple puts VCC at 1.25 V at whole periods, 1.2 V on the mean
+    case    = RectifyCase(ripple=0.05, ripple_phase=math.pi / 2,
+                          spikes=[("acn", 12 * PERIOD, 2.0)])
+    figures = measure(case, tmp_path)
+    assert figures["crest_v"] == pytest.approx(0.75, abs=1e-6)
+
+
+@pytest.mark.parametrize("figure, column", [
+    ("loss_ctrl_uw", "ien"), ("loss_ctrl_uw", "vddc"), ("loss_hs_uw", "ihsn"),
+    ("loss_rest_uw", "ipzt"), ("crest_v", "acn"),
+])
+def test_loss_and_crest_need_their_columns(tmp_path, run_cli, figure, column):
+    path = RectifyCase().write(tmp_path / "rectify.dat", without=(column,))
+    with pytest.raises(WaveformError, match=rf"missing column\(s\) {column}$"):
+        rectify.measure_file(path, FREQUENCY)
+    result = run_cli("meas.rectify", path, "--frequency", "4e6")
+    assert result.returncode != 0
+    assert f"{figure} = " not in result.stdout
 
 
 # ----------------------------------------------------------------------------

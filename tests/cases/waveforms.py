@@ -122,6 +122,9 @@ class RectifyCase:
     control:      dict  = field(default_factory=lambda: {"ivddc": 6.0e-6, "ivcc": 0.8e-6,
                                                          "isp": 0.3e-6, "isn": 0.2e-6,
                                                          "ien": 0.05e-6})
+    control_ripple:  float = CONTROL_RIPPLE  # peak of each port's second harmonic, A
+    tap_conductance: float = 0.0             # SP and SN draw this times their own voltage
+    headroom:     float = 0.0       # VDDC above VCC
     spikes:       list  = field(default_factory=list)   # (node, time, peak volts)
     dips:         list  = field(default_factory=list)   # (node, time, depth volts)
     ringing:      float = 0.0       # step-to-step alternation after each lobe, A
@@ -206,7 +209,7 @@ class RectifyCase:
 
         columns = {
             "time": time, "acp": acp, "acn": acn, "sp": acp.copy(), "sn": acn.copy(),
-            "vcc": vcc, "vddc": vcc.copy(), "gp": gates["p"], "gn": gates["n"],
+            "vcc": vcc, "vddc": vcc + self.headroom, "gp": gates["p"], "gn": gates["n"],
             "vb": np.maximum(vcc, np.maximum(acp, acn)),
             "ipzt": ipzt, "iload": iload, "istore": istore,
             "ihsp": currents["p"], "ihsn": currents["n"],
@@ -215,7 +218,9 @@ class RectifyCase:
         # control ports
         for index, port in enumerate(("ivddc", "ivcc", "isp", "isn", "ien")):
             columns[port] = (self.control.get(port, 0.0)
-                             + CONTROL_RIPPLE * np.sin(2 * phase + index))
+                             + self.control_ripple * np.sin(2 * phase + index))
+        columns["isp"] = columns["isp"] + self.tap_conductance * acp
+        columns["isn"] = columns["isn"] + self.tap_conductance * acn
 
         # spikes
         for node, centre, peak in self.spikes:
@@ -229,8 +234,10 @@ class RectifyCase:
 
         return {name: columns[name] for name in RECTIFY_COLUMNS}
 
-    def write(self, path):
-        return write_wrdata(path, self.columns())
+    def write(self, path, without=()):
+        """Write the record, leaving out the columns named in without."""
+        columns = self.columns()
+        return write_wrdata(path, {name: columns[name] for name in columns if name not in without})
 
 
 # ----------------------------------------------------------------------------
