@@ -331,3 +331,184 @@ One case was sent from a second reading of the plan. It held.
      - Fixed. The idle bench starts from a stopped burst and from both
        latched states, runs 60 s until both AC nodes are constant, and the
        locked row takes the worst (R16).
+
+7. Findings on the extracted core
+=================================
+
+The landing with the drawn core and the behavioural model was read as
+netlists, records and waveforms, its CI was rerun on a clean clone, and
+single benches were rerun at single corners. The table gives each finding
+with the fix now in the design, or the reason for none, and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The comparator's current, and with it its delay and lead, follows VCC
+       and the corner: 2.4 uA at ss_cold, 1.0 V to 13.8 uA at ff_hot,
+       1.8 V on the comparator bench, and no single lead ratio held both.
+     - serious
+     - Not fixed. A constant-gm reference on the held node failed its
+       headroom and droop (C1, C5, design note 21). The lead is now switched
+       by the comparator's overdrive instead (design note 24), so the bias
+       spread no longer sets the lead at ss_cold, but the current at 1.8 V
+       is still about twice the 15 uA budget.
+     - Own rows ctrl_current_typical and ctrl_current_own_vcc, listed in
+       signoff/pending while unmet; cmp prints bias_ua.
+   * - R25
+     - Control power is most of the loss at tt (12.61 of 17.85 uW).
+     - serious
+     - The rectify bench prints the loss split (loss_ctrl_uw, loss_hs_uw,
+       loss_rest_uw). The budget of 8 uA at tt is an own row.
+     - rectify at every corner; ctrl_current_typical.
+   * - R26
+     - The hold raised the turn-on threshold for the whole off time, so
+       turn-on was 10.1 ns late at tt and the crest reached 1.968 V at
+       ff_hot, 1.8 V.
+     - serious
+     - The latch HL arms the hold while the switch conducts and releases it
+       once S has fallen (design note 23).
+     - vmax_device and crest at ff_hot; rectify prints turnon_delay_ns.
+   * - R27
+     - B is loaded mostly by the output gate's 0.42/2 input, and that device
+       also sets the trip.
+     - serious
+     - Tried and not kept (design note 22, attempt 6): moving the length to
+       the series device made ff_hot turn off 9.3 ns late. B keeps its
+       loading, and the lead at low overdrive covers ss_cold.
+     - cmp at every corner; rectify on the extracted core.
+   * - R28
+     - VCC inside its range is not covered by the sign-off points.
+     - serious
+     - `make sweep` runs rectify on the extracted core at tt, ss_cold and
+       ff_hot from 1.0 to 1.8 V, and `doc/sweep.py` writes its record.
+     - doc/sweep.md; every missed point stands in signoff/pending.
+   * - R29
+     - Mismatch eats the ss_cold margin (worst of 30 at 7.47 % on the
+       schematic against 3.46 % nominal).
+     - serious
+     - The nominal figures at ss_cold are held near 4.4 ns and 1.1 % on the
+       schematic with wire estimates. `make mismatch` runs 30 samples on the
+       extracted core at ss_cold, 1.0 V, because 30 extracted searches do not
+       fit the 30-minute CI.
+     - doc/mismatch.md.
+   * - R30
+     - The plot tests and the model's simulation tests skipped when a tool
+       was missing.
+     - minor
+     - CI installs matplotlib, and a missing module or simulator fails its
+       tests.
+     - .ci/run; tests/test_plots.py and tests/test_model_sim.py.
+   * - R31
+     - At ss_cold under the drive that settles 1.0 V, a start with the store
+       charged and the plate at rest ends on the passive branch at 0.29 V.
+     - serious
+     - Not fixed in the circuit. The restart cases run as crossings.
+     - The restart crossings of doc/crossings.md; restart_after_silence in
+       signoff/pending.
+
+8. Findings on the revision after the extracted core
+====================================================
+
+One fresh reviewer read the specification and section 10 of the plan and
+worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A 5 ns turn-on does not hold the crest at 1.8 V (40 mV/ns).
+     - serious
+     - The crest is budgeted at 0.12 V from 1.6 V up, and the released hold
+       brings turn-on at ff_hot, 1.8 V to about 3 ns.
+     - Own row crest at ff_hot; the VCC sweep.
+   * - R33
+     - The held node may starve a bias once turn-on is early.
+     - minor
+     - Wrong for the design as built, where the pass pfet charges H while
+       the switch conducts. The bias kept its form.
+     - cmp at ss_cold prints bias_ua.
+   * - R34
+     - A reference that senses the level of S or H fires in silence.
+     - serious
+     - No new reference was built. H is still charged only by the swing of
+       S, and the idle bench starts from every silent state.
+     - idle at every corner; idle_vcc_range at tt.
+   * - R35
+     - The two mismatch margins contradicted each other.
+     - serious
+     - The budget is 5.4 ns and 2 % nominal at ss_cold, 1.0 V.
+     - rectify at ss_cold; doc/mismatch.md.
+   * - R36
+     - Idle at 1.8 V had no budget.
+     - minor
+     - Idle at tt is run at 1.0, 1.2 and 1.8 V.
+     - idle_vcc_range and idle_typical_budget.
+
+9. Findings on the constant-gm comparator plan
+==============================================
+
+One fresh reviewer read only the specification and a revised comparator
+plan (a constant-gm reference supplied from H, a replica output stage, a
+fixed voltage lead and a latch hold), worked cases by hand and with small
+decks of its own, and stopped at five findings. The plan was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - H droops between recharges: at ss_cold, 1.0 V it peaks at 1.008 V
+       against the reference's 1.05 V headroom, and the reference falls to
+       0.24 uA at turn-on.
+     - serious
+     - The reference on H was dropped. The held resistor tail stays, whose
+       current follows H without a headroom step.
+     - cmp at ss_cold (bias_ua); design note 21.
+   * - C2
+     - Class-A nodes on sub-microampere sinks switch in 13 to 21 ns at
+       ss_cold.
+     - serious
+     - The output gate stays a NAND driven by B, and the lead at low
+       overdrive absorbs the remaining lateness at ss_cold.
+     - rectify on the extracted core at ss_cold.
+   * - C3
+     - A fixed lead of 8 to 12 mV cannot follow a ninefold spread of the
+       switch resistance: at ff_hot the switch opened 18 ns early and closed
+       twice.
+     - serious
+     - The lead is switched by the comparator's overdrive, 2x only where it
+       is slow. A lead taken from a switch replica lost half the first
+       stage's gain (design note 22, attempt 2).
+     - gate_pulses at every corner; the VCC sweep.
+   * - C4
+     - The control-current budget is out of reach with that plan (9.7 uA at
+       tt, 17.4 uA at ff_hot).
+     - minor
+     - The budget stands as own rows, listed in signoff/pending while unmet.
+     - ctrl_current_typical and ctrl_current_own_vcc.
+   * - C5
+     - The pass pfet returns H to S at the end of every conduction, and the
+       stacked Vsg + Vgs reference starves at the passive plateau (0.10 uA
+       at VCC 0.7 V).
+     - serious
+     - The reference was dropped. The resistor tail needs one Vgs of H.
+     - coldstart at every corner.

@@ -41,15 +41,49 @@ XM3    A    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.5
 XM4    B    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.8  l=2    ad=0.81  as=0.81  pd=6.18  ps=6.18
 
 * ----------------------------------------------------------------------------
+* Lead at low overdrive
+* ----------------------------------------------------------------------------
+* A second sink raises the lead to 2x while LO is high. LO is an inverter
+* on A, so it is high only while A = VCC - Vsg(XM1) is small against VDDC,
+* where the comparator has little overdrive and turns off late (ss_cold at
+* 1.0 V, A near 0.22 V). At tt and ff_hot A sits 0.6 to 1.3 V up and the lead
+* stays 1.4x, because 2x opened the switch 50 ns early at ff_hot and 1.8 V.
+
+XMLD   B    LO   BL   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* 0.6x of the reference sink, same length for matching
+XMLS   BL   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.2  l=2    ad=0.348 as=0.348 pd=2.98  ps=2.98
+* L 2 um keeps the pull-up near its threshold, so LO draws no crowbar at
+* the A levels of normal operation; trip near A = 0.35 V at VDDC 1.0 V
+XMLP   LO   A    VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMLN   LO   A    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
 * Hold after opening
 * ----------------------------------------------------------------------------
-* While the switch is off a second sink of 4x loads B, which raises the
-* turn-on threshold by about 45 mV. After an early opening the plate lifts S
-* above VCC again, and a 1.5x sink let the switch close twice in a half
-* cycle at ff_hot.
+* After each opening a 4x sink loads B, which raises the threshold by about
+* 45 mV, so the switch's own kick and the plate's lift of S after an early
+* opening cannot close it again. The latch HL arms the hold while the switch
+* conducts and drops it once S has fallen a threshold below VDDC, so the next
+* rise of S meets the comparator's own threshold. A hold kept for the whole
+* off time made turn-on 10 ns late and set the 1.97 V crest at ff_hot.
 
 XMX    HX   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMXS   B    BN   HX   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMXL   HY   HL   HX   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMXS   B    BN   HY   VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* set while OUT is high, that is while the switch conducts
+XMSET  HLB  OUT  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* reset once S is a threshold below VDDC; it must beat the 0.42/8 keeper,
+* which a 0.42/0.5 device did not at tt (HLB stuck at 0.3 V)
+XMRST  HLB  S    VDDC VDDC sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Reset while H is discharged. In a latched silence S can rest at 0.5 to
+* 0.7 V, where XMRST conducts tens of nA into an armed latch's keeper.
+XMRH   HLB  H    VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMHL1  HL   HLB  VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMHL2  HL   HLB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* weak keepers, so that HL holds in silence without a mid level
+XMKP   HLB  HL   VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKN   HLB  HL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * EN in the VDDC domain

@@ -24,6 +24,17 @@ ENABLE_LOW_FIGURES  = ("low_vcc_v", "low_vmax_device_v", "low_well_forward_v",
 RESTART_FIGURES     = ("settled_vcc_v", "lowest_vcc_v", "recovery_us", "end_vcc_v",
                        "pulses_fewest", "pulses_most")
 
+# The restart cases (cold start, charged start, EN cycle, silences) end on
+# the passive branch when the mean VCC of their last periods is below this
+# share of the settled value.
+PASSIVE_SHARE = 0.8
+
+# lapzrect ties SP, SN and the wells VB to ACP, ACN and VDDC, so the restart
+# cases record one column for each and measure device stress on these.
+RESTART_NODES = ("acp", "acn", "vcc", "vddc", "gp", "gn")
+CASE_FIGURES  = ("settled_vcc_v", "lowest_vcc_v", "recovery_us", "end_vcc_v", "passive_end",
+                 "vmax_device_v", "well_forward_v", "pulses_fewest", "pulses_most", "record_us")
+
 
 class SettleError(Exception):
     """A state that a figure needs settled has not settled."""
@@ -122,6 +133,66 @@ def restart(waveform, frequency, stop, start):
         "end_vcc_v":     mean_vcc(waveform, tail, end),
         "pulses_fewest": fewest,
         "pulses_most":   most,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Restart cases
+# ----------------------------------------------------------------------------
+
+def recovery_after_leaving(waveform, frequency, start, level):
+    """Time from start to the end of the first whole period whose mean VCC is back at level.
+
+    Periods count from start. Only a period after the first one whose mean
+    is below level counts, so that a start with VCC already at level
+    recovers from its dip and not in its first period; with no period below
+    level the time is 0, and with no period back at level it is nan.
+    """
+    ends, means = period_means(waveform, frequency, start)
+    below = np.nonzero(means < level)[0]
+    if not len(below):
+        return 0.0
+    back = np.nonzero(means[below[0]:] >= level)[0]
+    return float(ends[below[0] + back[0]] - start) if len(back) else math.nan
+
+
+def restart_case(waveform, frequency, event, start, settled):
+    """A restart case: the event at event, the restart at start (or both at 0), and the settled VCC.
+
+    The lowest VCC is taken from the event on, the device stress over the
+    whole record, and the end figures over its last SETTLED_PERIODS.
+    """
+    check_frequency(frequency)
+    if not (math.isfinite(settled) and settled > 0):
+        raise ValueError(f"the settled VCC must be a positive number of volts, not {settled}")
+    waveform.require(("time", *RESTART_NODES))
+    check_inside(waveform, event, start)
+    if start < event:
+        raise ValueError(f"the restart at {start:.6g} s comes before the event at {event:.6g} s")
+
+    end  = waveform.time[-1]
+    tail = end - SETTLED_PERIODS / frequency
+    if tail < start:
+        raise WaveformError(f"{waveform.path}: the record ends {end - start:.6g} s after the "
+                            f"restart, short of {SETTLED_PERIODS} periods")
+
+    after        = waveform.time >= event
+    end_vcc      = mean_vcc(waveform, tail, end)
+    fewest, most = half_cycle_pulses(waveform, tail, end)
+    vmax, well   = rectify.device_stress(waveform, RESTART_NODES, "vddc")
+    recovered    = recovery_after_leaving(waveform, frequency, start, RECOVERED_SHARE * settled)
+
+    return {
+        "settled_vcc_v":  settled,
+        "lowest_vcc_v":   float(waveform["vcc"][after].min()),
+        "recovery_us":    1e6 * recovered,
+        "end_vcc_v":      end_vcc,
+        "passive_end":    int(end_vcc < PASSIVE_SHARE * settled),
+        "vmax_device_v":  vmax,
+        "well_forward_v": well,
+        "pulses_fewest":  fewest,
+        "pulses_most":    most,
+        "record_us":      float(1e6 * (end - start)),
     }
 
 

@@ -169,6 +169,19 @@ def _ratio(numerator, denominator):
     return numerator / denominator if denominator != 0 else math.nan
 
 
+def device_stress(waveform, nodes=CORE_NODES, well="vb"):
+    """Highest voltage across a core device, and largest forward bias of a p+ node over the well.
+
+    The first is the span of the core's nodes and ground at each sample, at
+    its largest over the record. A record that keeps one column for nodes
+    that the circuit ties together names the distinct nodes and the well's.
+    """
+    bias   = max(float(np.max(waveform[node] - waveform[well])) for node in WELL_NODES)
+    stack  = np.vstack([waveform[node] for node in nodes])
+    spread = np.maximum(stack.max(axis=0), 0.0) - np.minimum(stack.min(axis=0), 0.0)
+    return float(spread.max()), bias
+
+
 def measure(waveform, frequency, periods=DEFAULT_PERIODS):
     """The rectify figures over the last whole periods of the record."""
     waveform.require(COLUMNS)
@@ -208,10 +221,8 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         turnon.extend(switch_on)
 
     # device stress and well bias
-    well   = max(float(np.max(window[node] - window["vb"])) for node in WELL_NODES)
-    nodes  = np.vstack([window[node] for node in CORE_NODES])
-    spread = np.maximum(nodes.max(axis=0), 0.0) - np.minimum(nodes.min(axis=0), 0.0)
-    crest  = max(float(np.max(window[node] - vcc)) for node, _ in HIGH_SIDES)
+    vmax, well = device_stress(window)
+    crest = max(float(np.max(window[node] - vcc)) for node, _ in HIGH_SIDES)
 
     # loss split: the control ports' power, the high-side switches'
     # conduction and the rest of pin - pout
@@ -231,7 +242,7 @@ def measure(waveform, frequency, periods=DEFAULT_PERIODS):
         "turnon_delay_ns":    1e9 * _worst(turnon),
         "gate_pulses_max":    most_pulses(waveform, start, stop),
         "ctrl_current_ua":    1e6 * mean(sum(window[port] for port in CONTROL_PORTS)),
-        "vmax_device_v":      float(spread.max()),
+        "vmax_device_v":      vmax,
         "well_forward_v":     well,
         "loss_ctrl_uw":       1e6 * loss_ctrl,
         "loss_hs_uw":         1e6 * loss_hs,

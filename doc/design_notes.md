@@ -258,3 +258,126 @@ at the higher of ACP and VCC, where the crest pfets and the switch
 replicas pass no current, and the grid is 0.2 V by 50 mV. The sweep then
 takes about 12 s at tt under signoff (`signoff sim signoff/lapzrect.toml
 model --corner tt`, extracted core).
+
+## 20. Comparator lateness at ss_cold, analysed before the revision
+
+The figures of this note and of notes 21 to 24 come from two kinds of run.
+The comparator bench (`bench/cmp.sp`) and the rectify bench
+(`signoff sim signoff/lapzrect.toml rectify --corner C --schematic`) ran on
+the schematic cells with the wire capacitances that extraction gave the
+drawn comparator added as estimates (6.1 fF on B, 5 fF on BN, 7 fF on A,
+18 fF on NB, 11 fF on OUT). With these estimates the old comparator turned
+off 12.3 ns late at ss_cold and 1.0 V, against 11.3 ns on the extracted
+core, so the estimate is about 1 ns pessimistic.
+
+On the comparator bench at ss_cold the old comparator lost its time in
+three places after S fell through VCC: 5.6 ns until BN reached half of
+VDDC, 2.5 ns in the output inverter and 2.2 ns in the driver. B does not
+slew on the sinks. It follows S with a gain of only about 17, set by the
+output conductance of the 0.15 um XM2, and falls 30 mV/ns while S falls
+1.75 mV/ns. The NAND's pfet on B (threshold near 0.7 V at ss, 0 C) begins
+to lift BN only once B is below 0.3 V, and then on tens of nanoamperes.
+
+The lateness budget at ss_cold is 5.4 ns nominal, so that 30 untrimmed
+samples hold the 5 % reverse-charge limit (about 8.7 ns). The driver and
+output inverter take 4.7 ns, which leaves under 1 ns for the first two
+stages unless the switch is opened early. The lead needed in time is
+therefore about 7 ns at ss_cold. The same lead in voltage is worth 4 ns at
+ss_cold (2.6 mV/ns, 218 Ohm), 12 ns at tt (0.83 mV/ns, 57 Ohm) and 20 ns at
+ff_hot and 1.8 V (0.49 mV/ns, 23 Ohm), because S falls through VCC at the
+switch resistance times the fall of the plate current.
+
+The crest at 1.8 V is the AC node's rise during turn-on, about 40 mV/ns.
+The old hold loaded B for the whole off time and raised the turn-on
+threshold by about 45 mV, so turn-on was 4.3 ns late at ff_hot and the
+crest reached 1.968 V on the extracted core.
+
+The tail is (H - Vgs)/300 kOhm with H near VCC, so the comparator bench
+draws 2.4 uA at ss_cold and 1.0 V, 4.3 uA at tt and 1.2 V and 13.8 uA at
+ff_hot and 1.8 V. In the rectify record at tt (schematic with the
+estimates) the control current of 9.7 uA splits into VDDC 2.9 uA (mostly
+the switch gates' charge), VCC 2.7 uA (the two reference branches) and SP
+and SN 2.1 uA each (the held tail and the output sinks).
+
+Takeover from the passive plateau needs the comparator biased while VCC is
+below the plateau. H is charged only while S stands a pfet threshold above
+VCC or while the switch conducts, so a plateau whose crest stands less than
+a threshold above VCC leaves the comparator unbiased (finding R31).
+
+## 21. A constant-gm reference on the held node
+
+The first revision of the plan supplied a constant-gm (beta-multiplier)
+reference from H, with a replica second stage and a fixed voltage lead. In
+a DC sweep of the reference alone its pfet mirror needs H of about 1.05 V
+at ss, 0 C with L 0.5 um (Vsg 0.93 V at 0.4 uA) and about 0.9 V with
+L 0.25 um, and with L 0.15 um its current rises from 0.5 to 7.9 uA over H
+from 1.0 to 1.8 V at ff. The fresh review of that plan (findings C1 to C5
+of the review record) showed that H droops below that headroom in every
+period, that the stack starves at the passive plateau, that class-A nodes
+on under a microampere switch in 13 to 20 ns, and that a fixed lead closes
+the switch twice at ff_hot. On the comparator bench the circuit failed its
+operating point at ss_cold, held the switch closed at the tt plateau point
+and closed it twice at ff_hot. The revision was dropped and the held
+resistor bias kept.
+
+## 22. Leads and speed-ups that did not hold every corner
+
+The attempts below were run on the comparator bench and the rectify bench
+with the wire-load estimates of note 20. Turn-off figures are at ss_cold
+and 1.0 V unless named. Attempts 4 and 8 ran with the first sizing of the
+latch of note 23, whose hold stayed armed for the whole off time as the old
+one did.
+
+| attempt | change | result | kept |
+|---|---|---|---|
+| 1 | lead 2x and a hold that holds BN high until S falls | ss_cold 0.2 ns, 0.10 %; tt PCE 78.0 % (opens 34 ns early); ff_hot 1.8 V PCE 56.9 %, 2.31 V across a device, 44.6 uA | no |
+| 2 | lead from a replica of the switch (0.84 um, gate BN) in series with XM2's source | 11.7 ns, because the replica degenerates XM2 and halves the first stage's gain | no |
+| 3 | pfet cascodes on XM1 and XM2, gates at VSS or at a second diode | XM2 driven into triode at 1.0 V, 34 ns late at ss_cold; with the diode bias the bias collapsed at ss_cold | no |
+| 4 | tail doubled (150 kOhm), with the first latch of note 23 | 7.5 ns, 3.56 %; tt PCE 75.3 %, 14.9 uA; ff_hot 1.8 V two gate pulses | no |
+| 5 | sinks tripled while the switch conducts | comparator bench 2.0 ns at ss_cold, two gate pulses at ff_hot | no |
+| 6 | XMNB1 0.42/0.15 with the 2 um length on XMNB2 | comparator bench 7.9 ns, ff_hot 9.3 ns late | no |
+| 7 | 2 to 8 fF from BN back onto A | comparator bench 9.1 ns at 8 fF | no |
+| 8 | lead 1.7x, with the first latch of note 23 | 6.5 ns, 2.70 %; ff_hot two and three gate pulses at 1.2 and 1.8 V | no |
+
+Every lead that holds ss_cold opens the switch 15 to 50 ns early at ff_hot,
+where the plate current still flows, and the node then either closes the
+switch again or rises to the cold-path diode's drop over VCC. Every
+speed-up by current costs control current where it is already largest.
+
+## 23. Hold released once S has fallen
+
+The hold sink now sits in series with a device gated by the latch HL, which
+is set while the switch conducts and reset once S falls a threshold below
+VDDC. The first sizing (reset pfet 0.42/0.5 against 0.42/4 keepers) did not
+reset at tt: HLB stopped at 0.3 V, the hold stayed armed for the whole off
+time and the mid level drew 2.5 uA more from VDDC (control current 12.3 uA
+against 9.7 uA, PCE 78.2 % against 81.1 % at tt). With a 1/0.15 reset pfet
+and 0.42/8 keepers the latch resets in every period. Turn-on at ff_hot and
+1.8 V then takes 2.9 ns, and the highest device voltage there falls to
+1.907 V (rectify, schematic with the estimates).
+
+## 24. Lead switched by the comparator's overdrive
+
+A lead is needed only where the comparator is slow, and its slowness
+follows its overdrive, which node A measures directly: A = VCC - Vsg(XM1)
+is 0.22 V at ss_cold and 1.0 V, about 0.6 V at tt and 1.2 V and 1.3 V at
+ff_hot and 1.8 V. An inverter on A (0.42/2 pfet, 0.42/0.5 nfet, trip near
+0.35 V at VDDC 1.0 V and 0.45 V at 1.2 V) switches a second sink of 0.6x
+onto B while A is low, which raises the lead from 1.4x to 2x. Its long
+pull-up sits at its threshold for the A levels of normal operation, so it
+draws no measurable crowbar current. With the released hold of note 23 the
+rectify bench (schematic with the estimates) gave the figures below.
+
+| corner, VCC | turn-off | reverse charge | PCE | control current | gate pulses | device voltage |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.0 V | 4.40 ns | 1.14 % | 77.8 % | 6.5 uA | 1 | 1.30 V |
+| ss_cold, 1.2 V | -0.10 ns | 0.23 % | 81.9 % | 8.8 uA | 1 | 1.43 V |
+| tt, 1.2 V | -6.86 ns | 0.14 % | 81.6 % | 10.0 uA | 1 | 1.42 V |
+| ff_hot, 1.2 V | -14.7 ns | 0.16 % | 79.8 % | 12.3 uA | 1 | 1.38 V |
+| ff_hot, 1.8 V | -10.5 ns | 0.25 % | 75.5 % | 27.5 uA | 1 | 1.907 V |
+| ss_cold, 1.8 V | -0.31 ns | 1.62 % | 76.1 % | 25.1 uA | 2 | 1.968 V |
+
+The last row is a miss: at ss_cold with VCC at 1.8 V the switch closes
+twice in a half cycle, as the old comparator did at tt and 1.8 V. The bias
+still follows VCC (finding R24), so the control current at 1.8 V is about
+twice the 15 uA budget.
