@@ -81,9 +81,12 @@ XMRST  HLB  S    VDDC VDDC sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.2
 XMRH   HLB  H    VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMHL1  HL   HLB  VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMHL2  HL   HLB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-* weak keepers, so that HL holds in silence without a mid level
+* Weak keepers. The low side holds only while the tail is biased, because
+* an armed keeper against a half-on reset drew 1.6 uA from VDDC in a
+* latched silence at 1.8 V, and VDDC then sagged 0.4 V below VCC.
 XMKP   HLB  HL   VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMKN   HLB  HL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKN   HLB  HL   KN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMKB   KN   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * EN in the VDDC domain
