@@ -512,3 +512,70 @@ decks of its own, and stopped at five findings. The plan was dropped.
      - serious
      - The reference was dropped. The resistor tail needs one Vgs of H.
      - coldstart at every corner.
+
+10. Findings on the released hold and the switched lead
+=======================================================
+
+One fresh reviewer read only the specification and the second comparator
+plan (the held resistor tail kept, the hold released once S has fallen, the
+lead raised to 2x at low overdrive), worked cases by hand and with decks of
+its own whose driver, EN reader and source it sized itself, and stopped at
+five findings. The keeper of D4 had already been changed when the findings
+arrived. The others stand as open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At 1.8 V on the slow and typical corners the switch opens 11 to
+       13 ns before the current's zero, because the 1.4x lead (8.5 to 13 mV
+       there) is near the switch's drop at the lobe's peak (about 16 mV).
+       S then rises 120 to 140 mV, past the hold, which moves the threshold
+       by only 0.1 to 7 mV at most corners because XM2's output conductance
+       absorbs the extra sink, and the switch closes a second time (3.8 %
+       and 6.5 % reverse charge).
+     - serious
+     - Not fixed in this revision. The fix needs a lead that falls at high
+       VCC and a hold that blocks the output as a logic state, and the
+       latch's held block then meets the diode crest of design note 22,
+       attempt 1. The schematic rectify run at ss_cold and 1.8 V showed the
+       same second pulse (design note 24).
+     - The VCC sweep (doc/sweep.md); crossing_tt_vcc_1v8 and the sweep's
+       missed points in signoff/pending.
+   * - D2
+     - Turn-on takes 7 to 14 ns at 1.0 to 1.2 V, and from 1.65 V up the
+       crest at ss and tt is 131 to 149 mV, over the 0.12 V budget.
+     - serious
+     - Not fixed. At ff_hot and 1.8 V the released hold gives turn-on of
+       about 3 ns and the crest stays within budget.
+     - Own row crest at ff_hot; the VCC sweep.
+   * - D3
+     - The control-current budgets are out of reach with this bias (about
+       8.7 uA at tt before M2 and the drivers, 19.7 uA at ff_hot and 1.8 V).
+     - minor
+     - The budgets stand as own rows and are listed as unmet. The
+       specification's 20 uA at tt is met.
+     - ctrl_current_typical, ctrl_current_own_vcc, active_current.
+   * - D4
+     - In a latched silence the AC node rests below VCC, and an armed latch
+       then draws from VDDC through its reset pfet and keeper (4.8 nA at
+       tt and 1.2 V, 3.9 uA at 1.8 V).
+     - serious
+     - Fixed (design note 25). The keeper's low side holds only while the
+       tail is biased, and a pfet gated by H resets the latch once H has
+       discharged.
+     - idle at every corner; idle_vcc_range and idle_typical_budget at tt.
+   * - D5
+     - The static trip spreads by 4.7 to 5.0 mV sigma over 30 samples, so
+       the latest sample at ss_cold turns off about 4 ns after the nominal
+       and the budget's 3.3 ns spread is too small.
+     - minor
+     - Measured on the extracted core by `make mismatch`; the pair is not
+       resized in this revision.
+     - doc/mismatch.md.

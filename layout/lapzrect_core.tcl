@@ -302,14 +302,14 @@ proc power_half {ac vh gate} {
 # Comparator
 # ----------------------------------------------------------------------------
 # Drawn in its own region, d from 0 to 38 and y from y0 to y0 + 69. The rows
-# from the bottom are the EN logic, the l = 2 um sinks, the input pair beside
-# the output gate, the hold devices, and the bias resistor under the hold MIM.
-# B, the first stage output, is driven by about 1 uA, so its wire is kept
-# short and clear of other metal. XM2 stands over the left XM4 drain and the
-# gate of XMNB1 over the right one, joined by one met2 line over the sinks.
-# HX runs on met3 above that line, A joins the pair along its bottom gate
-# pads, and BN stays inside the output gate. The static EN signals rise in a
-# spine at d = 34 to 35.
+# from the bottom are the EN logic beside the hold latch, the l = 2 um sinks,
+# the input pair beside the output gate, the hold devices, and the bias
+# resistor under the hold MIM. B, the first stage output, is driven by about
+# 1 uA, so its wire is kept short and clear of other metal. XM2 stands over
+# the left XM4 drain and the gate of XMNB1 over the right one, joined by one
+# met2 line over the sinks. HX runs on met3 above that line and BL on met3
+# below it, A joins the pair along its bottom gate pads, and BN stays inside
+# the output gate. The static EN signals rise in a spine at d = 34 to 35.
 
 # bias resistor, a meander of equal segments. Magic extracts each bend as
 # 0.25 um shorter than drawn, so the segments are drawn that much longer.
@@ -343,7 +343,8 @@ proc comparator {sense in_join y0} {
     set t_en  [expr {$y0 + 11.05}]
     set t_enh [expr {$y0 + 11.8}]
 
-    # lines over the sinks, B on met2 and HX on met3
+    # lines over the sinks, B on met2, BL and HX on met3
+    set u_bl  [expr {$y0 + 21.2}]
     set u_b   [expr {$y0 + 23.2}]
     set u_hx  [expr {$y0 + 24.6}]
 
@@ -452,12 +453,16 @@ proc comparator {sense in_join y0} {
     # Sinks, common centroid with a dummy at each end
     # ------------------------------------------------------------------
     # One l = 2 um device a cell, bottoms aligned so that one strap joins
-    # the gate pads. The drain net by cell is HX for X, B for 4, A for 3 and
-    # NB for B, and D is a dummy.
+    # the gate pads. The drain net by cell is HX for X, B for 4, A for 3,
+    # NB for B and BL for L, and D is a dummy. The lead sink XMLS (L) is one
+    # cell inside the right dummy, because a pair about the centre would
+    # widen the row by two cells and move the output gate. Its centroid
+    # lies 13 um from that of XM3 and XM4.
 
-    set roles  {D X 4 3 B B 3 4 X D}
-    set widths {1.0 4.0 1.4 1.0 1.0 1.0 1.0 1.4 4.0 1.0}
-    for {set i 0} {$i < 10} {incr i} {
+    set roles  {D X 4 3 B B 3 4 X L D}
+    set widths {1.0 4.0 1.4 1.0 1.0 1.0 1.0 1.4 4.0 1.2 1.0}
+    set cells  [llength $roles]
+    for {set i 0} {$i < $cells} {incr i} {
         set d [expr {4.0 + 2.9 * $i}]
         set w [lindex $widths $i]
         set role [lindex $roles $i]
@@ -480,18 +485,23 @@ proc comparator {sense in_join y0} {
         if {$role eq "X"} {stack $drain [expr {$u_hx - 0.2}] 2 3 y}
     }
     set strap [expr {$y3 - 0.275}]
-    hline metal1 $strap [expr {4.0 + 2.9 - 0.98}] [expr {4.0 + 2.9 * 8 + 0.98}] 0.23
+    hline metal1 $strap [expr {4.0 + 2.9 - 0.98}] [expr {4.0 + 2.9 * ($cells - 2) + 0.98}] 0.23
     lassign [dict get $sink_drains 4] b_left b_right
     lassign [dict get $sink_drains 3] a_left a_right
     lassign [dict get $sink_drains X] hx_left hx_right
+    set bl_sink [dict get $sink_drains L]
+
+    # BL up from XMLS to its met3 line
+    vline metal2 $bl_sink [dict get $rise L] $u_bl
+    stack $bl_sink $u_bl 2 3 y
 
     # substrate tap under the VSS rail
     set tap [expr {$y0 + 18.6}]
-    box values [um [X 3.0]] [um [expr {$tap - 0.085}]] [um [X 31.5]] [um [expr {$tap + 0.085}]]
+    box values [um [X 3.0]] [um [expr {$tap - 0.085}]] [um [X 34.4]] [um [expr {$tap + 0.085}]]
     sky130::subconn_draw
-    drect viali 3.2 [expr {$tap - 0.085}] 31.3 [expr {$tap + 0.085}]
-    drect metal1 3.0 [expr {$tap - 0.13}] 31.5 [expr {$tap + 0.13}]
-    drect via1 3.2 [expr {$tap - 0.13}] 31.3 [expr {$tap + 0.13}]
+    drect viali 3.2 [expr {$tap - 0.085}] 34.2 [expr {$tap + 0.085}]
+    drect metal1 3.0 [expr {$tap - 0.13}] 34.4 [expr {$tap + 0.13}]
+    drect via1 3.2 [expr {$tap - 0.13}] 34.2 [expr {$tap + 0.13}]
 
     # ------------------------------------------------------------------
     # Input pair, each in its own well with a dummy finger at either end
@@ -573,12 +583,14 @@ proc comparator {sense in_join y0} {
     # Columns of an nfet under a pfet, each with one gate:
     #   A  XMNB1 / XMNA1   gate B, over the right XM4 drain
     #   B  XMNB2 / XMNA2   gate ENH
-    #   E  XMO2  / XMO1    gate BN, over the right dummy sink
-    # XMXS stands just under XMNB1, its drain strip on the line of the right
-    # XM4 drain, so that one met2 riser joins the sink, XMXS and the top gate
-    # pad of XMNB1. XMNB1 and XMNA1 have one gate contact each, because every
-    # contact head adds poly and metal to B. XMHS stands beside XMNA1, and
-    # all the pfets share one VDDC well.
+    #   E  XMO2  / XMO1    gate BN, over XMLS
+    # XMXS and XMXL are the two fingers of one cell just under XMNB1, with
+    # HY their shared strip and the drain strip of XMXS on the line of the
+    # right XM4 drain, so that one met2 riser joins the sink, XMXS and the
+    # top gate pad of XMNB1. The generator contacts XMXS's gate at the top
+    # and XMXL's at the bottom. XMNB1 and XMNA1 have one gate contact each,
+    # because every contact head adds poly and metal to B. XMHS stands beside
+    # XMNA1, and all the pfets share one VDDC well.
 
     set d_hs [expr {$b_right - 2.11}]
     set d_a $b_right
@@ -591,10 +603,11 @@ proc comparator {sense in_join y0} {
     put [fet nfet 0.42 2 1 viagb 100 botc 0] $d_a [expr {$y_nx + 0.155}]
     put [fet pfet 1 0.15 1 viagt 100 topc 0] $d_a [expr {$y_p - 0.18}]
     vline metal1 $d_a $gate_n $gate_p 0.29
-    set d_xs [expr {$d_a - 0.22}]
+    set d_pair [expr {$d_a - 0.48}]
+    set d_xs [expr {$d_pair + 0.24}]
+    set d_xl [expr {$d_pair - 0.24}]
     set y_xs [expr {$y_nx - 2.19}]
-    put [fet nfet 0.5 0.15 1 viagb 100] $d_xs $y_xs
-    pads nfet $d_xs $y_xs 0.5
+    put [fet nfet 0.5 0.15 2 viagb 100] $d_pair $y_xs
     put [fet pfet 1 0.15 1 viagt 100] $d_hs $y_p
     pads pfet $d_hs $y_p 1
     lassign [column $d_b 0.84 0.15 1 0.15 $gate_n $gate_p] y_nb2 y_na2
@@ -610,12 +623,20 @@ proc comparator {sense in_join y0} {
     strip_via $b_right [expr {$y_xs - 0.17}] [expr {$y_xs + 0.17}]
     stack $b_right $gate_n 1 2
 
-    # HX across the sinks to XMXS
-    set hx [expr {$d_xs - 0.22}]
+    # HX across the sinks to XMXL
+    set hx [expr {$d_pair - 0.48}]
     hline metal3 $u_hx $hx_left $hx_right
     stack $hx $u_hx 2 3 y
     vline metal2 $hx $u_hx $y_xs
     strip_via $hx [expr {$y_xs - 0.17}] [expr {$y_xs + 0.17}]
+
+    # HL up on met4 from the latch, onto the bottom gate pad of XMXL
+    set hl_rise [expr {$d_xl - 1.435}]
+    set y_hl_pad [expr {$y_xs - 0.525}]
+    set y_hl_top [expr {$y_xs - 0.875}]
+    stack $hl_rise $y_hl_top 1 4
+    vline metal1 $hl_rise $y_hl_top $y_hl_pad 0.32
+    hline metal1 $y_hl_pad $hl_rise $d_xl 0.23
 
     # NX
     hline metal1 $y_nx [expr {$d_a + 1.145}] [expr {$d_b - 0.22}] 0.2
@@ -658,16 +679,16 @@ proc comparator {sense in_join y0} {
     hline metal4 17.3 $in_join $out 0.4
     stack $in_join 17.3 1 4 y
 
-    # VSS from the nfet rings to the right dummy sink
+    # VSS from the nfet rings to the source of XMLS
     drect metal1 [expr {$d_a + 1.55}] [expr {$y_nb2 - 1.3}] [expr {$d_b - 0.59}] [expr {$y_nx - 0.685}]
     drect metal1 [expr {$d_b + 0.61}] [expr {$y_nb2 - 1.315}] [expr {$d_e - 0.1}] [expr {$y_nb2 - 1.085}]
     drect metal1 [expr {$d_e - 0.73}] [expr {$y_o2 - 2.35}] [expr {$d_e - 0.53}] [expr {$y_nb2 - 1.085}]
     strip_via [expr {$d_b + 0.22}] [expr {$y_nb2 - 0.34}] [expr {$y_nb2 + 0.34}]
     vline metal2 [expr {$d_b + 0.22}] [expr {$y_nb2 - 1.2}] $y_nb2
     stack [expr {$d_b + 0.22}] [expr {$y_nb2 - 1.2}] 1 2
-    set dummy_source [expr {[lindex [dict get $sink_drains D] end] + 2.29}]
+    set sink_source [expr {$bl_sink + 2.29}]
     ring_via [expr {$d_e + 0.5}] [expr {$y_o2 - 2.285}] 0.4
-    drect metal2 [expr {$d_e + 0.3}] [expr {$y3 + 0.9}] [expr {$dummy_source + 0.13}] [expr {$y_o2 - 2.155}]
+    drect metal2 [expr {$d_e + 0.3}] [expr {$y3 + 0.9}] [expr {$sink_source + 0.13}] [expr {$y_o2 - 2.155}]
 
     # VDDC up to the hold row's line
     set y_ring [expr {$y_p + 1.33}]
@@ -691,6 +712,187 @@ proc comparator {sense in_join y0} {
     }
     vline metal2 $s_hold $y_p [expr {$y5 - 0.25}]
     vline metal2 $h_hold $y_p [expr {$y5 + 0.25}]
+
+    # ------------------------------------------------------------------
+    # Lead switch on the left B riser
+    # ------------------------------------------------------------------
+    # XMLD stands over the left XM4 sink with its drain strip on the B riser,
+    # so that B gains one strip and one via. It has no ring of its own and is
+    # tapped by the sink row's tap, as the sinks are. BL runs on met3 to
+    # XMLS, and LO and A run on met4 between here and the LO inverter.
+
+    set d_ld [expr {$b_left + 0.22}]
+    set y_ld [expr {$y0 + 23.55}]
+    put [fet nfet 0.42 0.15 1 guard 0 botc 0] $d_ld [expr {$y_ld + 0.155}]
+    strip_via $b_left [expr {$y_ld - 0.13}] [expr {$y_ld + 0.13}]
+
+    # BL out and down to its line, which keeps 2 um from the B line
+    set bl [expr {$d_ld + 1.025}]
+    set y_bl [expr {$y_ld - 0.8}]
+    hline metal1 $y_ld [expr {$d_ld + 0.22}] $bl 0.23
+    vline metal1 $bl $y_bl $y_ld 0.23
+    stack $bl $y_bl 1 3 y
+    vline metal3 $bl $u_bl $y_bl 0.4
+    hline metal3 $u_bl $bl $bl_sink
+
+    # LO onto the gate pad
+    set d_lo $a_left
+    set lo [expr {$d_lo + [strip 2 1 0]}]
+    set y_lo_top [expr {$y_ld + 0.25}]
+    set y_ld_pad [expr {$y_ld + 0.485}]
+    hline metal1 $y_ld_pad $d_ld $lo 0.23
+    vline metal1 $lo $y_lo_top $y_ld_pad 0.23
+    stack $lo $y_lo_top 1 4
+
+    # A down from its left riser
+    set y_a_top [expr {$y3 + 1.45}]
+    stack $d_lo $y_a_top 2 4 y
+
+    # ------------------------------------------------------------------
+    # Hold latch and LO inverter, beside the EN logic
+    # ------------------------------------------------------------------
+    # Rows from the bottom: the keeper XMKN, the nfets, the pfets, and the
+    # keeper XMKP in the pfets' VDDC well. Columns outward: XMRH, XMSET
+    # under XMRST, the HL inverter, and the LO inverter under the A riser.
+    # HLB runs up the keepers' inner strips and HL up a met1 line beside the
+    # HL inverter. XMKB stands beside the ENH inverter, where NB comes
+    # straight down from the strap, and KN runs to it on met4. OUT is tapped
+    # on met3 below the EN pull-up, S and H on met4.
+
+    set d_k  8.715
+    set d_rh 4.35
+    set d_sr 6.4
+    set d_hl 8.5
+    set d_kb 24.35
+    set y_kn   [expr {$y0 + 3.35}]
+    set y_ln   [expr {$y0 + 5.85}]
+    set pad_ln [expr {$y_ln + 0.485}]
+    set pad_lp [expr {$y0 + 8.25}]
+    set y_rst  [expr {$pad_lp + 0.82}]
+    set y_kp   [expr {$y0 + 11.95}]
+    set y_kb   $y1
+
+    # a cell with one gate contact has its origin off the finger centre
+    put [fet nfet 0.42 8 1 viagb 100 botc 0] $d_k [expr {$y_kn + 0.155}]
+    put [fet pfet 0.42 8 1 viagt 100 topc 0] $d_k [expr {$y_kp - 0.18}]
+    put [fet nfet 0.42 0.15 1 viagb 100] $d_sr $y_ln
+    put [fet pfet 1 0.15 1 viagt 100] $d_sr $y_rst
+    pads nfet $d_sr $y_ln 0.42
+    pads pfet $d_sr $y_rst 1
+    set y_hl1 [lindex [column $d_hl 0.42 0.15 0.42 0.15 $pad_ln $pad_lp] 1]
+    set y_lp  [lindex [column $d_lo 0.42 0.5  0.42 2    $pad_ln $pad_lp] 1]
+    put [fet pfet 0.42 0.15 1 viagt 100] $d_rh $y_hl1
+    pads pfet $d_rh $y_hl1 0.42
+    put [fet nfet 0.42 2 1 viagb 100] $d_kb $y_kb
+    drect nwell [expr {$d_rh - 1.055}] [expr {$pad_lp - 0.775}] [expr {$d_k + 4.98}] [expr {$y_kp + 1.305}]
+
+    # VSS down from the nfet sources, tying each ring on the way
+    set vss_n [list [expr {$d_sr + 0.22}] [expr {$d_hl - 0.22}] [expr {$d_lo + [strip 0.5 1 1]}]]
+    foreach d $vss_n {
+        strip_via $d [expr {$y_ln - 0.13}] [expr {$y_ln + 0.13}]
+        vline metal2 $d $vss_a $y_ln
+        ring_via $d [expr {$y_ln - 0.995}] 0.3
+        ring_via $d [expr {$y_kn - 0.685}] 0.3
+    }
+    set vss_kb [expr {$d_kb + [strip 2 1 1]}]
+    strip_via $vss_kb [expr {$y_kb - 0.13}] [expr {$y_kb + 0.13}]
+    vline metal2 $vss_kb $vss_a $y_kb
+    ring_via $vss_kb [expr {$y_kb - 0.995}] 0.3
+
+    # VDDC up from the pfet sources, XMLP's joined to XMKP's
+    set vddc_rh [expr {$d_rh - 0.22}]
+    foreach d [list $vddc_rh [expr {$d_sr + 0.22}] [expr {$d_hl - 0.22}]] \
+            y [list $y_hl1 $y_rst $y_hl1] reach {0.13 0.35 0.13} tie {1.04 1.33 1.04} {
+        strip_via $d [expr {$y - $reach}] [expr {$y + $reach}]
+        vline metal2 $d $y $vddc_b
+        ring_via $d [expr {$y + $tie}] 0.26
+        ring_via $d [expr {$y_kp + 0.685}] 0.26
+    }
+    set vddc_lp [expr {$d_lo + [strip 2 1 1]}]
+    set vddc_kp [expr {$d_k + [strip 8 1 1]}]
+    strip_via $vddc_lp [expr {$y_lp - 0.13}] [expr {$y_lp + 0.13}]
+    strip_via $vddc_kp [expr {$y_kp - 0.13}] [expr {$y_kp + 0.13}]
+    drect metal2 [expr {$vddc_lp - 0.13}] [expr {$y_lp - 0.18}] [expr {$vddc_kp + 0.13}] $vddc_b
+    ring_via $vddc_lp [expr {$y_lp + 1.04}] 0.3
+    ring_via $vddc_kp [expr {$y_kp + 0.685}] 0.3
+
+    # HLB from the keeper drains to XMRH, XMSET, XMRST and the HL inverter
+    set hlb [expr {$d_k + [strip 8 1 0]}]
+    set hlb_sr [expr {$d_sr - 0.22}]
+    set y_hlb [expr {$pad_ln + 0.935}]
+    foreach y [list $y_kn $y_hl1 $y_kp] {strip_via $hlb [expr {$y - 0.13}] [expr {$y + 0.13}]}
+    vline metal2 $hlb $y_kn $y_kp
+    strip_via $hlb_sr [expr {$y_ln - 0.13}] [expr {$y_ln + 0.13}]
+    strip_via $hlb_sr [expr {$y_rst - 0.35}] [expr {$y_rst + 0.35}]
+    foreach y [list $y_ln $y_rst] {hline metal2 $y $hlb $hlb_sr 0.26}
+    hline metal2 $y_hlb $hlb $d_hl 0.26
+    stack $d_hl $y_hlb 1 2
+
+    # HL from the inverter's drains to the keeper gates, then out on met4
+    set hl [expr {$d_hl + 1.065}]
+    set y_hl [expr {$y0 + 5.3}]
+    vline metal1 $hl [expr {$y_kn + 0.485}] [expr {$y_kp - 0.53}] 0.2
+    foreach y [list $y_ln $y_hl1] {hline metal1 $y [expr {$d_hl + 0.22}] $hl 0.2}
+    stack $hl $y_hl 1 4
+    hline metal4 $y_hl $hl $hl_rise
+    vline metal4 $hl_rise $y_hl $y_hl_top 0.4
+
+    # KN from XMKN's outer strip to XMKB below the HL line
+    set kn [expr {$d_k + [strip 8 1 1]}]
+    set kn_b [expr {$d_kb + [strip 2 1 0]}]
+    set y_kn_line [expr {$y0 + 4.5}]
+    strip_via $kn [expr {$y_kn - 0.13}] [expr {$y_kn + 0.13}]
+    strip_via $kn_b [expr {$y_kb - 0.13}] [expr {$y_kb + 0.13}]
+    vline metal2 $kn $y_kn $y_kn_line
+    stack $kn $y_kn_line 2 4
+    stack $kn_b $y_kb 2 4
+    hline metal4 $y_kn_line $kn $kn_b
+
+    # NB down on met4 from the strap onto XMKB's top gate pad
+    set nb_down [expr {$d_kb + 0.25}]
+    stack $nb_down $strap 1 4
+    vline metal4 $nb_down [expr {$y_kb + 0.485}] $strap 0.4
+    stack $nb_down [expr {$y_kb + 0.485}] 1 4
+
+    # LO from the inverter's inner strips up to XMLD
+    set lo_n [expr {$d_lo + [strip 0.5 1 0]}]
+    set y_jog [expr {$pad_ln + 0.065}]
+    strip_via $lo_n [expr {$y_ln - 0.13}] [expr {$y_ln + 0.13}]
+    strip_via $lo [expr {$y_lp - 0.13}] [expr {$y_lp + 0.13}]
+    vline metal2 $lo_n $y_ln $y_jog
+    hline metal2 $y_jog $lo $lo_n 0.26
+    vline metal2 $lo $y_jog $y_lp
+    stack $lo $y_lp 2 4
+    vline metal4 $lo $y_lp $y_lo_top 0.4
+
+    # A down onto the inverter's gate
+    set y_a [expr {$pad_ln + 0.965}]
+    stack $d_lo $y_a 1 4
+    vline metal4 $d_lo $y_a $y_a_top 0.4
+
+    # OUT under the EN pull-up to the gate of XMSET
+    set tap_sr [expr {$d_sr + 0.4}]
+    set y_out [expr {$y0 + 3.5}]
+    set y_set [expr {$pad_ln + 0.265}]
+    stack $out $y_out 3 4
+    hline metal3 $y_out $tap_sr $out
+    vline metal3 $tap_sr $y_out $y_set 0.4
+    stack $tap_sr $y_set 1 3
+    hline metal1 [expr {$pad_ln + 0.16}] $d_sr $tap_sr 0.23
+
+    # S from its met4 line to the gate of XMRST
+    set y_rst_pad [expr {$pad_lp - 0.3}]
+    stack $tap_sr $y_rst_pad 1 4
+    hline metal4 $y_rst_pad 3.5 $tap_sr
+    hline metal1 [expr {$pad_lp - 0.18}] $d_sr $tap_sr 0.23
+
+    # H from the hold MIM's met4 line, down the centre side onto XMRH
+    set h_down 2.0
+    set y_rh_pad [expr {$pad_lp - 0.035}]
+    stack $h_down $y_rh_pad 1 4
+    vline metal4 $h_down $y_rh_pad [expr {$y5 + 1.7}] 0.4
+    hline metal4 [expr {$y5 + 1.7}] $h_down 7.0
+    hline metal1 $y_rh_pad $h_down $d_rh 0.23
 
     # ------------------------------------------------------------------
     # Hold devices: XMEN in the H well, XMHG in a VDDC well

@@ -37,11 +37,17 @@ above VCC (the passive crest of a start) or while the switch conducts, and
 it decays in about 0.5 us. An AC node that rests at VCC in silence therefore
 leaves its comparator unbiased, and the comparators conduct only while the
 carrier is present. The output sink is 1.4 times the reference sink, which
-opens the switch while S is still about 8 mV above VCC. The output NAND
+opens the switch while S is still about 8 mV above VCC. A second sink of
+0.6 times raises this lead to 2x while the comparator's own overdrive is
+small: an inverter on the reference node A (VCC minus the pair's Vsg)
+switches it in when A is low against VDDC, which happens at slow, cold
+corners near VCC 1.0 V, where the comparator is slowest. The output NAND
 trips above half of VDDC, nearer the level that the first stage holds when S
-equals VCC. While the switch is off, a fourfold sink holds the first stage
-low so that the plate cannot close the switch twice in a half cycle. Each
-driver is a three-stage tapered inverter chain.
+equals VCC. After each opening a fourfold sink holds the first stage low so
+that the plate cannot close the switch twice in a half cycle. A latch arms
+that hold while the switch conducts and releases it once S has fallen a
+threshold below VDDC, so the next rise of S meets the comparator's own
+threshold. Each driver is a three-stage tapered inverter chain.
 
 The comparators and drivers run from VDDC, a rail of the cold-start block.
 During a start each AC crest charges VDDC through a pfet gated by VCC. This

@@ -381,3 +381,19 @@ The last row is a miss: at ss_cold with VCC at 1.8 V the switch closes
 twice in a half cycle, as the old comparator did at tt and 1.8 V. The bias
 still follows VCC (finding R24), so the control current at 1.8 V is about
 twice the 15 uA budget.
+
+## 25. Latch keeper that loaded VDDC in a latched silence
+
+With the latch of note 23 the idle bench at tt read 54 nA at 1.2 V in the
+latched state, where the AC node rested at 0.73 V. The reset pfet, gated by
+that node, conducted into the armed latch's nfet keeper. A longer reset pfet
+(1/0.5) no longer beat the keeper, and the armed state then drew 1.6 uA from
+VDDC, which sagged 0.4 V below VCC at 1.8 V. The switch gates followed
+VDDC, the switch leaked VCC into the latched node and its comparator stayed
+biased (5.7 uA at tt and 1.8 V, 438 nA at 1.2 V). The keeper's low side now
+holds only while the tail is biased (an nfet gated by NB in series), and a
+pfet gated by H resets the latch once H has discharged. The idle bench then
+reads 0.073, 0.090 and 0.20 nA at tt and 1.0, 1.2 and 1.8 V, 0.25 nA at
+ss_cold and 16.4 nA at ff_hot (`signoff sim signoff/lapzrect.toml idle
+--corner C --schematic`). The comparator before the latch read 0.054,
+0.066 and 0.16 nA at tt on the same bench.
