@@ -374,7 +374,8 @@ covers it.
        ff_hot, 1.8 V.
      - serious
      - The latch HL arms the hold while the switch conducts and releases it
-       once S has fallen (design note 23).
+       once S has fallen (design note 23). On the extracted core turn-on at
+       ff_hot and 1.8 V takes 2.9 ns and 1.91 V stands across a device.
      - vmax_device and crest at ff_hot; rectify prints turnon_delay_ns.
    * - R27
      - B is loaded mostly by the output gate's 0.42/2 input, and that device
@@ -394,10 +395,10 @@ covers it.
      - Mismatch eats the ss_cold margin (worst of 30 at 7.47 % on the
        schematic against 3.46 % nominal).
      - serious
-     - The nominal figures at ss_cold are held near 4.4 ns and 1.1 % on the
-       schematic with wire estimates. `make mismatch` runs 30 samples on the
-       extracted core at ss_cold, 1.0 V, because 30 extracted searches do not
-       fit the 30-minute CI.
+     - The nominal figures at ss_cold are 3.42 ns and 1.13 % on the
+       extracted core. `make mismatch` runs 30 samples on the extracted core
+       at ss_cold, 1.0 V, because 30 extracted searches do not fit the
+       30-minute CI.
      - doc/mismatch.md.
    * - R30
      - The plot tests and the model's simulation tests skipped when a tool

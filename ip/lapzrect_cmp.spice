@@ -53,7 +53,7 @@ XMLD   B    LO   BL   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * 0.6x of the reference sink, same length for matching
 XMLS   BL   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.2  l=2    ad=0.348 as=0.348 pd=2.98  ps=2.98
 * L 2 um keeps the pull-up near its threshold, so LO draws no crowbar at
-* the A levels of normal operation; trip near A = 0.35 V at VDDC 1.0 V
+* the A levels of normal operation. It trips near A = 0.35 V at VDDC 1.0 V.
 XMLP   LO   A    VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMLN   LO   A    VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 

@@ -41,37 +41,49 @@ The blocks are described in section 1 of `doc/datasheet.md`.
 ## 2. Results
 
 The table lists the rows of the specification and the project's own rows.
-Every figure comes from the whole of CI on commit 43b8f0e, `.ci/run` on
-a clean clone with an empty HOME (1707 s on 8 cores), in its `signoff run
-signoff/lapzrect.toml`. The core is extracted there, and signoff labels the
-transistor rows "schematic" because the cold path and the store have no
+Every figure comes from `signoff run signoff/lapzrect.toml` on commit
+5e3fa83, run in the work tree on 8 cores while the VCC sweep ran beside it
+(run S1 of the datasheet). The core is extracted there, and signoff labels
+the transistor rows "schematic" because the cold path and the store have no
 layout. Where a row has three figures they are given in the order tt,
-ss_cold, ff_hot. Rows marked open stand in `signoff/pending` with their reason.
+ss_cold, ff_hot. Rows marked open stand in `signoff/pending` with their
+reason.
 
 | row | bench, corner | limit | figure | view | status |
 |---|---|---|---|---|---|
-| pce_typical | rectify, tt, VCC 1.2 V | at least 65% | 80.2% | core extracted | met |
-| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.2 / 80.5 / 78.8% | core extracted | met |
-| pce_mismatch | rectify, tt, VCC 1.2 V, worst of 30 samples | at least 60% | 79.7% (sample 21) | core extracted | met |
-| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 8.87% | core extracted | open |
-| turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 11.3 ns | core extracted | open |
-| idle_current | idle, tt, worst of three silences | at most 5 nA | 0.10 nA | core extracted | met |
-| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.3 uA | core extracted | met |
-| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 5.0 / 8.1 / 3.5 us | core extracted | met |
-| model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.06 pp (80.14% against 80.20%) | model | met |
-| pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.2% | core extracted | met |
-| model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.3 / 75.5 / 75.4% | model | met |
-| model_cold_start (own) | model, every corner, drive for 1.2 V | at most 500 us | 6.28 / 11.6 / 4.29 us | model | met |
-| vmax_device (own) | rectify, own VCC | at most 1.95 V | 1.45 / 1.35 / 1.97 V | core extracted | open |
+| pce_typical | rectify, tt, VCC 1.2 V | at least 65% | 80.4% | core extracted | met |
+| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.4 / 80.8 / 78.8% | core extracted | met |
+| pce_mismatch | rectify, tt, VCC 1.2 V, worst of 30 samples | at least 60% | 80.2% (sample 20) | core extracted | met |
+| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 1.13% | core extracted | met |
+| turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 3.42 ns | core extracted | met |
+| idle_current | idle, tt, worst of three silences | at most 5 nA | 0.62 nA | core extracted | met |
+| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.6 uA | core extracted | met |
+| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 4.9 / 8.2 / 3.5 us | core extracted | met |
+| model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.02 pp | model | met |
+| pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.4% | core extracted | met |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.5 / 75.9 / 75.3% | model | met |
+| model_cold_start (own) | model, every corner, drive for 1.2 V | at most 500 us | 6.31 / 11.7 / 4.31 us | model | met |
+| vmax_device (own) | rectify, own VCC | at most 1.95 V | 1.43 / 1.33 / 1.91 V | core extracted | met |
 | gate_pulses (own) | rectify, own VCC | exactly 1 | 1 | core extracted | met |
-| pce_own_vcc (own) | rectify, own VCC | at least 65% | 80.2 / 74.4 / 74.9% | core extracted | met |
-| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.67 / 8.87 / 0.76% | core extracted | open |
-| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -5.3 / 11.3 / -16.5 ns | core extracted | open |
-| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.27 / 0.23 V | core extracted | met |
+| pce_own_vcc (own) | rectify, own VCC | at least 65% | 80.4 / 75.7 / 74.8% | core extracted | met |
+| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.68 / 1.13 / 0.75% | core extracted | met |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -8.7 / 3.4 / -17.2 ns | core extracted | met |
+| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.25 / 0.17 V | core extracted | met |
 | well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.69 / 0.60 V | core extracted | open |
-| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.10 / 0.06 / 13.1 nA | core extracted | met |
-| cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / 5.2 / -6.4 ns | schematic cells | met |
-| cmp_trip_offset (own) | cmp, own VCC | -15 to 15 mV | 8.1 / -9.8 / 3.4 mV | schematic cells | met |
+| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.62 / 0.07 / 16.6 nA | core extracted | met |
+| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | at most 5 nA | 0.10 / 0.25 nA | core extracted | met |
+| idle_typical_budget (own) | idle, tt, VCC 1.2 V | at most 2.5 nA | 0.62 nA | core extracted | met |
+| crest (own) | rectify, ff_hot, VCC 1.8 V | at most 0.12 V | 0.117 V | core extracted | met |
+| ctrl_current_typical (own) | rectify, tt, VCC 1.2 V | at most 8 uA | 10.6 uA | core extracted | open |
+| ctrl_current_own_vcc (own) | rectify, ss_cold and ff_hot, own VCC | at most 15 uA | 7.4 / 28.4 uA | core extracted | open |
+| cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / -3.8 / -6.3 ns | schematic cells | met |
+| cmp_trip_offset (own) | cmp, own VCC | -15 to 15 mV | 8.1 / 7.1 / 3.4 mV | schematic cells | met |
+
+The VCC sweep of the extracted core (`doc/sweep.md`, `make sweep`) meets
+every limit from 1.0 to 1.4 V at all three corners but control current, and
+closes a switch twice in a half cycle from 1.5 to 1.8 V at tt, 1.6 to 1.8 V
+at ss_cold and 1.5 to 1.6 V at ff_hot. Those points stand in
+`signoff/pending`.
 
 Each figure's conditions and run, the start-up and silence figures, the
 crossings, the layout, the model and the open items are in
@@ -80,8 +92,8 @@ crossings, the layout, the model and the open items are in
 ## 3. Usage
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK
-under `$PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`), Python 3 with numpy
-and pytest (matplotlib only for the plots), and `signoff`, the project's
+under `$PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`), Python 3 with numpy,
+pytest and matplotlib (the plots and their tests), and `signoff`, the project's
 sign-off tool, which judges every row. Only a run of `signoff` whose last
 line is SIGNOFF PASS is signed off.
 
@@ -94,7 +106,9 @@ make layout     # the drawn core, GDS in build/layout
 make model      # compile the behavioural model with iverilog
 make test       # measurement tests
 make check      # tests, layout and model, then signoff run on each configuration
-make crossings  # the crossings of doc/crossings.md, outside CI
+make crossings  # the crossings and restarts of doc/crossings.md, outside CI
+make sweep      # rectify from VCC 1.0 to 1.8 V at three corners, doc/sweep.md
+make mismatch   # 30 mismatch samples at ss_cold, doc/mismatch.md
 make record     # the model's long record and its datasheet plots, outside CI
 make corners    # the datasheet's corner plot from the last full signoff run
 ```

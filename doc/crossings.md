@@ -304,38 +304,52 @@ The following were not run at the crossings:
 
 ## 12. Restarts at the drive that settles 1.0 V (schematic)
 
-The table gives the restart cases of `bench/crossing` at ss_cold, on the
-schematic, all from one run:
-`signoff sim bench/crossings.toml restart_cold restart_charged restart_enable restart_silence_1us restart_silence_3us restart_silence_10us --corner ss_cold --schematic --samples 0 -j 2 --out build/restart_ss`.
-The cells were those of commit c1be166. The drive (1.2345 V) is the one
-that settles VCC at 1.001 V (vdd = 1.0 in the rows). The cold start begins
-with every node at 0 and EN tied to VCC. The charged start begins at the
-operating point with VCC held at the settled value, the plate's motional
-current and Cm voltage at 0 and the drive running from its zero. EN low
-and the silences start on a rising zero of the drive, from the settled
-state. Recovery runs from the restart (t = 0 for the starts) to the end of
-the first whole period whose mean VCC is back at 99% of the settled value,
-after one below it (0 when none falls below). Each run stops 80 periods
-after that, or 200 us after the restart (nan: not back within 200 us).
-"Passive" means a mean VCC over the last 20 periods below 80% of the
-settled value. Device voltage and well bias are taken over the whole
-record.
+The tables give the restart cases of `bench/crossing` at ss_cold and tt, on
+the schematic cells of the comparator with the released hold and the
+switched lead, from the runs
+`signoff sim bench/crossings.toml restart_cold restart_charged restart_enable restart_silence_1us restart_silence_3us restart_silence_10us --corner C --schematic --samples 0 -j 2 --out build/crossings/restart_C`
+with C = ss_cold and tt. The drive is the one that settles VCC at 1.0 V
+(1.2217 V at ss_cold, 1.2056 V at tt). The cold start begins with every
+node at 0 and EN tied to VCC. The charged start begins at the operating
+point with VCC held at the settled value, the plate's motional current and
+Cm voltage at 0 and the drive running from its zero. EN low and the
+silences start on a rising zero of the drive, from the settled state.
+Recovery runs from the restart (t = 0 for the starts) to the end of the
+first whole period whose mean VCC is back at 99% of the settled value,
+after one below it. Each run stops 80 periods after that, or 200 us after
+the restart (nan: not back within 200 us). "Passive" means a mean VCC over
+the last 20 periods below 80% of the settled value. Device voltage and
+well bias are taken over the whole record.
 
-| case | recovery | lowest VCC | VCC at the end | passive | device voltage | well forward bias | gate pulses per half cycle at the end | record after the restart |
-|---|---|---|---|---|---|---|---|---|
-| cold start from 0 V (`restart_cold`) | 20.0 us | 0.000 V | 1.001 V | 0 | 1.310 V | 0.748 V | 1 to 1 | 39.4 us |
-| store charged, plate at rest (`restart_charged`) | nan | 0.268 V | 0.269 V | 1 | 1.710 V | 0.656 V | 1 to 1 | 200 us |
-| EN low for 10 us (`restart_enable`) | 12.5 us | 0.642 V | 1.001 V | 0 | 1.618 V | 0.699 V | 1 to 1 | 32.0 us |
-| 1 us silence (`restart_silence_1us`) | 1.25 us | 0.939 V | 1.001 V | 0 | 1.488 V | 0.534 V | 1 to 1 | 21.1 us |
-| 3 us silence (`restart_silence_3us`) | 4.0 us | 0.857 V | 1.001 V | 0 | 1.539 V | 0.627 V | 1 to 1 | 23.6 us |
-| 10 us silence (`restart_silence_10us`) | 11.25 us | 0.631 V | 1.001 V | 0 | 1.507 V | 0.602 V | 1 to 1 | 30.6 us |
+The first table gives ss_cold.
 
-The start with the store charged does not recover. With the comparators
-cold the gates stay at VDDC and VCC falls through the load (0.65 V at
-10 us). The gates pulse again from about 11 us, but VCC keeps falling and
-stays near 0.27 V from about 50 us to the end at 200 us. There each
-high-side gate is low while its AC node falls from just below VCC to
-ground (the currents were not recorded). The other five cases recover, and the 10 us silence repeats section 7 (11.25 us,
-0.631 V). No device voltage exceeds 1.95 V. The well forward bias exceeds
-the project's own 0.6 V in every case except the 1 us silence. The restart
-benches have no row for it. The tt runs of `make crossings` were not made.
+| case | recovery | lowest VCC | VCC at the end | passive | device voltage | well forward bias |
+|---|---|---|---|---|---|---|
+| cold start from 0 V (`restart_cold`) | 21.5 us | 0.000 V | 1.001 V | 0 | 1.290 V | 0.748 V |
+| store charged, plate at rest (`restart_charged`) | nan | 0.258 V | 0.259 V | 1 | 1.702 V | 0.652 V |
+| EN low for 10 us (`restart_enable`) | 13.25 us | 0.651 V | 1.001 V | 0 | 1.602 V | 0.684 V |
+| 1 us silence (`restart_silence_1us`) | 1.25 us | 0.939 V | 1.001 V | 0 | 1.491 V | 0.540 V |
+| 3 us silence (`restart_silence_3us`) | 4.0 us | 0.859 V | 1.001 V | 0 | 1.538 V | 0.610 V |
+| 10 us silence (`restart_silence_10us`) | 12.0 us | 0.632 V | 1.001 V | 0 | 1.520 V | 0.644 V |
+
+The second table gives tt.
+
+| case | recovery | lowest VCC | VCC at the end | passive | device voltage | well forward bias |
+|---|---|---|---|---|---|---|
+| cold start from 0 V (`restart_cold`) | 11.25 us | 0.000 V | 1.001 V | 0 | 1.242 V | 0.681 V |
+| store charged, plate at rest (`restart_charged`) | 6.5 us | 0.929 V | 1.001 V | 0 | 1.657 V | 0.595 V |
+| EN low for 10 us (`restart_enable`) | 7.25 us | 0.628 V | 1.001 V | 0 | 1.595 V | 0.629 V |
+| 1 us silence (`restart_silence_1us`) | 1.25 us | 0.925 V | 1.001 V | 0 | 1.356 V | 0.456 V |
+| 3 us silence (`restart_silence_3us`) | 2.75 us | 0.841 V | 1.001 V | 0 | 1.427 V | 0.571 V |
+| 10 us silence (`restart_silence_10us`) | 6.75 us | 0.599 V | 1.001 V | 0 | 1.368 V | 0.589 V |
+
+At ss_cold the start with the store charged does not recover. With the
+comparators cold the gates stay at VDDC and VCC falls through the load. The
+gates pulse again later, but VCC keeps falling and stays near 0.26 V to the
+end at 200 us, where each high-side gate is low while its AC node falls
+from just below VCC to ground (the currents were not recorded). This is
+finding R31, listed as restart_after_silence in signoff/pending. Every
+other case at both corners recovers, and at tt the charged start recovers
+in 6.5 us. No device voltage exceeds 1.95 V. The well forward bias exceeds
+the project's own 0.6 V in most cases, as in the cold starts of section 7.
+The restart benches have no row for it.

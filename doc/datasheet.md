@@ -123,18 +123,20 @@ runs.
 
 | run | command | view |
 |---|---|---|
-| S1 | `.ci/run` on a clean clone of commit 43b8f0e with an empty HOME, its `signoff run signoff/lapzrect.toml` | core extracted, cold path and store schematic |
-| S2 | the same `.ci/run`, its `signoff run signoff/lapzrect_core.toml` | layout checks, core extracted |
-| S3 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --schematic` | schematic |
-| M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model` | model, block benches and transistor search on the extracted core |
-| M2 | `signoff sim signoff/lapzrect.toml model --corner ss_cold --samples 0 --out build/try_model_ss` | model, block benches on the extracted core |
-| M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff` | model, block benches on the extracted core |
-| A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at` | core extracted |
+| S1 | `signoff run signoff/lapzrect.toml` on commit 5e3fa83, in the work tree on 8 cores shared with W1 to W3 and X1 | core extracted, cold path and store schematic |
+| S2 | `signoff run signoff/lapzrect_core.toml` beside S1 | layout checks, core extracted |
+| W1 to W3 | `signoff sim signoff/lapzrect.toml rectify --corner C --samples 0 --at vdd=1.0,...,1.8 -j 2 --out build/sweep/C` with C = tt, ss_cold, ff_hot (`make sweep`), commit 5e3fa83 | core extracted |
+| X1 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --samples 30 --at vdd=1.0 -j 4 --out build/mismatch` (`make mismatch` runs it with `-j 2`), commit 5e3fa83 | core extracted |
+| M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model`, commit 43b8f0e | model, block benches and transistor search on the earlier extracted core |
+| M2 | `signoff sim signoff/lapzrect.toml model --corner ss_cold --samples 0 --out build/try_model_ss`, commit 43b8f0e | model, block benches on the earlier extracted core |
+| M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff`, commit 43b8f0e | model, block benches on the earlier extracted core |
+| A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at`, commit 43b8f0e | earlier core, extracted |
+| R1 | the earlier `.ci/run` on a clean clone of commit 43b8f0e, its `signoff run signoff/lapzrect.toml` | earlier core, extracted |
 
-S1 and S2 are the whole of CI on commit 43b8f0e, run on a clean clone with
-an empty HOME, which took 1707 s on 8 cores (section 10). M1 to M3 and A1
-were run while that commit was built, and S1 gives exactly the model
-figures of M1 to M3.
+S1 and S2 are the whole of `make check`'s sign-off on the commit that drew
+the revised comparator. M1 to M3 ran on the earlier comparator (commit
+43b8f0e) and give the model's detailed tables of section 9; S1 gives the
+model's rows on the revised one.
 
 The core is the extracted netlist in S1 and in every run after it. The
 sign-off tool still labels the transistor rows "on the schematic", because
@@ -148,36 +150,43 @@ corners at which the row is judged. Rows marked open stand in
 
 | row | conditions | tt | worst (corner) | view | limit (source) | status | run |
 |---|---|---|---|---|---|---|---|
-| pce_typical | rectify, VCC 1.2 V | 80.2% | tt only | core extracted | at least 65% (specification) | met | S1 |
-| pce | rectify, VCC 1.2 V, every corner | 80.2% | 78.8% (ff_hot) | core extracted | at least 65% (specification) | met | S1 |
-| pce_mismatch | rectify, VCC 1.2 V, worst of 30 samples | 79.7% (sample 21) | tt only | core extracted | at least 60% (specification) | met | S1 |
-| pce_stretch | rectify, VCC 1.2 V | 80.2% | tt only | core extracted | at least 80% (specification, stretch) | met | S1 |
-| reverse_charge | rectify, VCC 1.0 V | not judged | 8.87% (ss_cold) | core extracted | at most 5% (specification) | open | S1, S2 |
-| turnoff_delay | rectify, VCC 1.0 V | not judged | 11.3 ns (ss_cold) | core extracted | at most 10 ns (specification) | open | S1 |
-| idle_current | idle, worst of three silences | 0.10 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
-| active_current | rectify, VCC 1.2 V | 10.3 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
-| cold_start | coldstart, drive that settles 1.2 V | 5.0 us | 8.1 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
-| model_gap | model against rectify, VCC 1.2 V | 0.06 pp | tt only | model | at most 3 pp (specification) | met | S1, M1 |
-| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.3% (1.8 V) | 74.3% (tt) | model | at least 60% (specification, stretch) | met | S1, M1 to M3 |
-| model_cold_start (own) | model, drive that settles 1.2 V | 6.28 us | 11.6 us (ss_cold) | model | at most 500 us (own) | met | S1, M1 to M3 |
-| vmax_device (own) | rectify, own VCC | 1.45 V | 1.97 V (ff_hot) | core extracted | at most 1.95 V (own, device rating) | open | S1 |
+| pce_typical | rectify, VCC 1.2 V | 80.4% | tt only | core extracted | at least 65% (specification) | met | S1 |
+| pce | rectify, VCC 1.2 V, every corner | 80.4% | 78.8% (ff_hot) | core extracted | at least 65% (specification) | met | S1 |
+| pce_mismatch | rectify, VCC 1.2 V, worst of 30 samples | 80.2% (sample 20) | tt only | core extracted | at least 60% (specification) | met | S1 |
+| pce_stretch | rectify, VCC 1.2 V | 80.4% | tt only | core extracted | at least 80% (specification, stretch) | met | S1 |
+| reverse_charge | rectify, VCC 1.0 V | not judged | 1.13% (ss_cold) | core extracted | at most 5% (specification) | met | S1, S2 |
+| turnoff_delay | rectify, VCC 1.0 V | not judged | 3.42 ns (ss_cold) | core extracted | at most 10 ns (specification) | met | S1 |
+| idle_current | idle, worst of three silences | 0.62 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
+| active_current | rectify, VCC 1.2 V | 10.6 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
+| cold_start | coldstart, drive that settles 1.2 V | 4.9 us | 8.2 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
+| model_gap | model against rectify, VCC 1.2 V | 0.02 pp | tt only | model | at most 3 pp (specification) | met | S1 |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.5% | 74.5% (tt) | model | at least 60% (specification, stretch) | met | S1 |
+| model_cold_start (own) | model, drive that settles 1.2 V | 6.31 us | 11.7 us (ss_cold) | model | at most 500 us (own) | met | S1 |
+| vmax_device (own) | rectify, own VCC | 1.43 V | 1.91 V (ff_hot) | core extracted | at most 1.95 V (own, device rating) | met | S1 |
 | gate_pulses (own) | rectify, own VCC | 1 | 1 | core extracted | exactly 1 (own) | met | S1 |
-| pce_own_vcc (own) | rectify, own VCC | 80.2% | 74.4% (ss_cold) | core extracted | at least 65% (own) | met | S1 |
-| reverse_charge_own_vcc (own) | rectify, own VCC | 0.67% | 8.87% (ss_cold) | core extracted | at most 5% (own) | open | S1 |
-| turnoff_delay_own_vcc (own) | rectify, own VCC | -5.3 ns | 11.3 ns (ss_cold) | core extracted | at most 10 ns (own) | open | S1 |
-| well_forward (own) | rectify, own VCC, tt and ff_hot | 0.27 V | 0.27 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
+| pce_own_vcc (own) | rectify, own VCC | 80.4% | 74.8% (ff_hot) | core extracted | at least 65% (own) | met | S1 |
+| reverse_charge_own_vcc (own) | rectify, own VCC | 0.68% | 1.13% (ss_cold) | core extracted | at most 5% (own) | met | S1 |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | -8.7 ns | 3.4 ns (ss_cold) | core extracted | at most 10 ns (own) | met | S1 |
+| well_forward (own) | rectify, own VCC, tt and ff_hot | 0.25 V | 0.25 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
 | well_forward_start (own) | coldstart, tt and ff_hot | 0.69 V | 0.69 V (tt) | core extracted | at most 0.6 V (own) | open | S1 |
-| idle_every_corner (own) | idle, every corner | 0.10 nA | 13.1 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
-| cmp_turnoff_delay (own) | cmp, own VCC | -8.4 ns | 5.2 ns (ss_cold) | schematic cells | at most 10 ns (own) | met | S1 |
-| cmp_trip_offset (own) | cmp, own VCC | 8.1 mV | -9.8 mV (ss_cold) | schematic cells | -15 to 15 mV (own) | met | S1 |
+| idle_every_corner (own) | idle, every corner | 0.62 nA | 16.6 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
+| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | 0.10 and 0.25 nA | tt only | core extracted | at most 5 nA (own) | met | S1 |
+| idle_typical_budget (own) | idle, tt, VCC 1.2 V | 0.62 nA | tt only | core extracted | at most 2.5 nA (own) | met | S1 |
+| crest (own) | rectify, ff_hot, VCC 1.8 V | not judged | 0.117 V (ff_hot) | core extracted | at most 0.12 V (own) | met | S1 |
+| ctrl_current_typical (own) | rectify, tt, VCC 1.2 V | 10.6 uA | tt only | core extracted | at most 8 uA (own) | open | S1 |
+| ctrl_current_own_vcc (own) | rectify, own VCC, ss_cold and ff_hot | not judged | 28.4 uA (ff_hot) | core extracted | at most 15 uA (own) | open | S1 |
+| cmp_turnoff_delay (own) | cmp, own VCC | -8.4 ns | -3.8 ns (ss_cold) | schematic cells | at most 10 ns (own) | met | S1 |
+| cmp_trip_offset (own) | cmp, own VCC | 8.1 mV | 8.1 mV (tt) | schematic cells | -15 to 15 mV (own) | met | S1 |
 
 A negative turn-off delay means that the switch opens before S falls through
 VCC. The device rating of vmax_device is that of the 01v8 devices. The
 own-VCC rows carry the specification's limits to every corner.
 
-The ss_cold rows are met on the schematic and missed on the extracted core.
-S3 gives 7.4 ns of turn-off delay and 3.6% reverse charge at ss_cold. The
-cause is the wiring on the comparator's first-stage output (section 8).
+The ss_cold rows are met on the extracted core with the margin that the
+design budget sets (at most 5.4 ns and 2% nominal). The lead rises to 2x
+where the comparator's overdrive is small, and the hold after each opening
+is released once S has fallen (design notes 20 to 25). The control current
+follows VCC and misses its own budgets at tt and at ff_hot.
 
 ### 4.1 Figures at tt
 
@@ -186,21 +195,23 @@ The rectify bench prints the following figures at tt with VCC settled at
 
 | figure | value |
 |---|---|
-| PCE (pce_pct) | 80.2% |
-| input and output power (pin_uw, pout_uw) | 90.2 uW, 72.3 uW |
-| drive amplitude of the BVD source (drive_v) | 1.442 V |
-| reverse charge (reverse_charge_pct) | 0.67% |
+| PCE (pce_pct) | 80.4% |
+| input and output power (pin_uw, pout_uw) | 90.4 uW, 72.7 uW |
+| drive amplitude of the BVD source (drive_v) | 1.446 V |
+| reverse charge (reverse_charge_pct) | 0.68% |
 | high-side forward charge over the charge delivered (hs_share_pct) | 106% |
-| turn-off delay (turnoff_delay_ns) | -5.3 ns |
-| turn-on delay (turnon_delay_ns) | 10.1 ns |
-| control current (ctrl_current_ua) | 10.3 uA |
-| highest voltage across a core device (vmax_device_v) | 1.45 V |
-| forward bias of a p+ node over its well (well_forward_v) | 0.27 V |
+| turn-off delay (turnoff_delay_ns) | -8.7 ns |
+| turn-on delay (turnon_delay_ns) | 8.9 ns |
+| control current (ctrl_current_ua) | 10.6 uA |
+| loss in the control ports, the high-side switches and the rest (loss_ctrl_uw, loss_hs_uw, loss_rest_uw) | 13.0, 2.8 and 1.9 uW |
+| highest AC node over VCC (crest_v) | 0.225 V |
+| highest voltage across a core device (vmax_device_v) | 1.43 V |
+| forward bias of a p+ node over its well (well_forward_v) | 0.25 V |
 
 The figure shows two carrier periods of the final rectify transient of S1 at
 tt, drawn by `doc/plot_rectify.py` from that run's rectify record. Each
-switch conducts for about 25 ns after a turn-on spike of about 2.5 mA and opens
-about 5 ns before its current reverses.
+switch conducts for about 25 ns after a turn-on spike of about 2.3 mA and opens
+about 9 ns before its current reverses.
 
 ![Two carrier periods at tt, S1, extracted core](rectify_tt.png)
 
@@ -243,11 +254,11 @@ The coldstart bench finds the drive that settles 1.2 V, starts from rest
 with EN tied to VCC and stops when VCC reaches 1.0 V. The table gives its
 figures at each corner, with the model's time from M1 to M3 beside them.
 
-| corner | time to 1.0 V, S1 | time to 1.0 V, model | passive plateau, EN low, S1 | well forward bias, S1 |
+| corner | time to 1.0 V, S1 | time to 1.0 V, model, S1 | passive plateau, EN low, S1 | well forward bias, S1 |
 |---|---|---|---|---|
-| tt | 5.0 us | 6.28 us | 0.45 V | 0.69 V |
-| ss_cold | 8.1 us | 11.6 us | 0.37 V | 0.75 V, printed, not judged |
-| ff_hot | 3.5 us | 4.29 us | 0.56 V | 0.60 V |
+| tt | 4.9 us | 6.31 us | 0.45 V | 0.69 V |
+| ss_cold | 8.2 us | 11.7 us | 0.37 V | 0.75 V, printed, not judged |
+| ff_hot | 3.5 us | 4.31 us | 0.56 V | 0.60 V |
 
 The switches pass net forward charge from the first carrier period at every
 corner (takeover_vcc_v below 1 mV), because the switch gates rest near 0 V
@@ -263,9 +274,12 @@ attempted.
 The idle bench rings the plate down from full drive and then holds three
 copies of the rectifier in silence for 60 s, from the rung-down state and
 from both latched states of the low-side pair. It takes the worst mean
-current from VCC, with the load and store excluded. S1 gives 0.10 nA at tt,
-0.06 nA at ss_cold and 13.1 nA at ff_hot. The rung-down state and both
-latched states read the same current at every corner.
+current from VCC, with the load and store excluded. S1 gives 0.62 nA at tt
+(0.10 and 0.25 nA with VCC at 1.0 and 1.8 V), 0.07 nA at ss_cold and
+16.6 nA at ff_hot. The rung-down state and both latched states read the
+same current at every corner. The hold latch of each comparator is reset
+while its held node is discharged, so it draws nothing in silence (design
+note 25).
 
 ### 6.3 EN cycle and silence
 
@@ -284,9 +298,11 @@ with the plate's motional state left as it is, VCC falls to 0.632 V, and the
 rectifier recovers in 11.25 us after the drive returns. This is crossing 6,
 on the schematic, in `signoff sim bench/crossings.toml silence --corner
 ss_cold --schematic --samples 0 -j 2 --out build/crossings/silence`. A
-shorter silence, which leaves VCC near 1.0 V after the hold node has
-decayed, was not run, and the restart may stall on the passive branch
-there. The finding stands in `signoff/pending` as restart_after_silence.
+shorter silence was run later with the revised comparator: silences of 1,
+3 and 10 us recover in 1.25, 4.0 and 12.0 us at ss_cold and in 1.25, 2.75
+and 6.75 us at tt, but a start with the store charged and the plate at rest
+stays near 0.26 V at ss_cold (section 12 of `doc/crossings.md`, schematic).
+The finding stands in `signoff/pending` as restart_after_silence.
 
 ## 7. Crossings
 
@@ -296,7 +312,11 @@ fail between the sign-off corners while every corner passes. `doc/crossings.md`
 moves one axis of a sign-off corner at a time, or changes the mode under
 drive, and gives every figure with its run. Its sections 3 to 8 are on the
 schematic and are repeated by `make crossings`, outside CI. Its section 9 is
-on the extracted core, in A1. The table summarises the results.
+on the extracted core. Sections 3 to 9 ran with the earlier comparator,
+whose hold lasted the whole off time, and section 12 with the revised one.
+The VCC sweep and the mismatch run of the revised comparator are records of
+their own (`doc/sweep.md`, `doc/mismatch.md`). The table summarises the
+results.
 
 | crossing | view | result |
 |---|---|---|
@@ -308,13 +328,19 @@ on the extracted core, in A1. The table summarises the results.
 | EN low for 10 us, then high, tt | schematic | recovery in 4.25 us |
 | silence for 10 us, then restart, ss_cold | schematic | recovery in 11.25 us from 0.63 V |
 | 30 mismatch samples, ss_cold, VCC 1.0 V | schematic | worst reverse charge 7.47% and turn-off delay 10.7 ns (missed), nominal 3.46% and 7.4 ns |
-| tt, VCC 1.0 V | core extracted | every row met, reverse charge 4.65% |
-| tt, VCC 1.8 V | core extracted | two gate pulses in a half cycle and 1.998 V across a core device (missed) |
+| tt, VCC 1.0 V, earlier comparator | core extracted | every row met, reverse charge 4.65% |
+| tt, VCC 1.8 V, earlier comparator | core extracted | two gate pulses in a half cycle and 1.998 V across a core device (missed) |
+| restarts at the drive that settles 1.0 V, ss_cold and tt | schematic | every case recovers but the start with the store charged at ss_cold (0.26 V after 200 us, missed) |
+| VCC 1.0 to 1.8 V at tt, ss_cold and ff_hot (W1 to W3) | core extracted | two gate pulses from 1.5 to 1.8 V at tt, 1.6 to 1.8 V at ss_cold and 1.5 to 1.6 V at ff_hot (missed); control current above 15 uA from 1.3 to 1.5 V up |
 
 The tt runs at 1.0 and 1.8 V were made because the model's control block
 bench showed a second gate pulse at 1.8 V (section 9.4). At 1.8 V the
 comparator opens the switch about 20 mV above VCC, the terminal rises again
-and the switch closes a second time in the same half cycle. Every missed
+and the switch closes a second time in the same half cycle. The revised
+comparator keeps this fault from 1.5 V up: the 1.4x lead there is close to
+the switch's drop at the lobe's peak, so it opens 10 to 20 ns early, and
+the hold's 4x sink moves the threshold too little to keep the rising node
+from closing it again (finding D1 of `doc/design_review.rst`). Every missed
 crossing stands in `signoff/pending`. The crossings did not run the
 extracted core at the four crossing corners, the idle bench at any
 crossing, or mismatch away from ss_cold.
@@ -331,10 +357,9 @@ gives the results of S2.
 |---|---|
 | size | 75.8 x 96.7 um (7330 um2) |
 | DRC, KLayout and Magic | no violation |
-| LVS | 62 devices and 13 ports match |
-| extraction | 686 fF of wiring capacitance |
+| LVS | 88 devices and 13 ports match |
 | planted layout fault (a missing via to the low-side gates) | caught by LVS |
-| reverse_charge at ss_cold, VCC 1.0 V | 8.87% (open) |
+| reverse_charge at ss_cold, VCC 1.0 V | 1.13%, met on the extracted core, held open because the cold path and the store have no layout |
 
 ![The drawn core](layout.png)
 
@@ -344,10 +369,13 @@ turn-off delay. The first drawing gave B 21.4 fF and opened the switch
 26 ns later than the schematic at tt. The comparator was redrawn with the
 devices on B beside each other, which cut B to 6.1 fF and its complement BN
 from 19 to 5 fF. The extracted core still opens the switch about 4 ns later
-than the schematic at ss_cold, which is why the ss_cold rows are met on the
-schematic and missed on the extracted core (design notes 8 and 14). The
-remaining 6 fF on B is mostly the drain and gate metal of the devices
-themselves.
+than the schematic at ss_cold (design notes 8 and 14). The remaining 6 fF
+on B is mostly the drain and gate metal of the devices themselves. The
+revised comparator adds eleven small devices per side: the hold latch and
+the LO inverter beside the EN logic, the lead switch just above the output
+sink on B's riser (B grows by 0.4 fF), and the 1.2/2 lead sink in the sink
+row beside the hold sinks, on the shared gate strap, though not in common
+centroid with the reference and output sinks.
 
 ## 9. Behavioural model
 
@@ -493,13 +521,21 @@ The model's control current follows the transistors' to within about 5%
 (7.70 against 7.34 uA at 1.0 V, 27.9 against 29.1 uA at 1.8 V, A1). Its
 reverse charge does not track theirs (0.78% against 4.65% at 1.0 V, 4.29%
 against 0.88% at 1.8 V), and no row judges it. At 1.2 V the model's PCE at
-ss_cold and ff_hot (M2, M3) is within 0.15 points of S1's transistor figures
+ss_cold and ff_hot (M2, M3) is within 0.15 points of R1's transistor figures
 of 80.5% and 78.8%. Its cold start is slower than the transistors' at every
 corner (section 6.1).
 
+The tables of this section come from M1 to M3 and A1 on the earlier
+comparator. With the revised comparator the model takes its block benches
+from the new extracted core in S1, and it reads 80.42% against the
+transistors' 80.43% at tt and 1.2 V (model_gap 0.02 pp), with its lowest
+swept PCE at 74.5% (tt, 1.8 V). Its VCC curve against the transistor sweep
+of the revised core is not drawn, and the long-record plots of section 9.5
+are of the earlier comparator.
+
 The control block bench closes the gate twice at its 1.8 V point at tt
 (design note 18) and at ss_cold. A1 shows the same second pulse on the
-extracted core at tt with VCC settled at 1.8 V, while S1 shows one pulse at
+extracted core at tt with VCC settled at 1.8 V, while R1 shows one pulse at
 ff_hot with VCC at 1.8 V. The model merges the two closes into one pulse and
 so does not reproduce the second one.
 
@@ -626,18 +662,24 @@ convergence.
 
 The following stand in `signoff/pending`, each with its reason:
 
-- reverse_charge and turnoff_delay at ss_cold, VCC 1.0 V, on the extracted
-  core (8.87% and 11.3 ns, against 3.6% and 7.4 ns on the schematic), with
-  the two own rows of the same figures and the reverse_charge row of the
-  core's configuration. Five attempts are recorded in design notes 8 and
-  14, and a larger output sink closes the switch twice at ff_hot.
-- vmax_device at ff_hot with VCC at 1.8 V (1.968 V on the extracted core,
-  1.94 V on the schematic), the AC crest before the switch closes. A 3x
-  hysteresis sink gave 1.928 V on the schematic.
-- well_forward_start at tt (0.690 V), not yet attempted.
-- restart_after_silence, finding N1 (section 6.3).
-- crossing_en_fall_1v8, crossing_mismatch_ss_cold, crossing_well_forward
-  and crossing_tt_vcc_1v8 (section 7).
-
-model_gap, model_sweep_pce and the planted fault that moves a model figure
-left the list with this revision (section 9).
+- ctrl_current_typical and ctrl_current_own_vcc, the own budgets of the
+  control current (10.6 uA at tt and 1.2 V against 8 uA, 28.4 uA at
+  ff_hot and 1.8 V against 15 uA). The held resistor tail follows VCC, and
+  a constant-gm tail on the held node failed its headroom (design note 21).
+- well_forward_start at tt (0.691 V), not yet attempted.
+- reverse_charge in the core's configuration, met on the extracted core
+  (1.13%) but held open there until the cold path and the store are drawn.
+- restart_after_silence, finding R31: the start with the store charged and
+  the plate at rest at ss_cold stays near 0.26 V.
+- The VCC sweep's missed points at each corner (sweep_tt, sweep_ss_cold,
+  sweep_ff_hot): a second gate pulse from 1.5 or 1.6 V up, with up to 12%
+  reverse charge at ff_hot and 1.6 V, 1.958 and 1.979 V across a device at
+  tt and ss_cold with VCC at 1.8 V, crests of 0.15 to 0.20 V from 1.6 V up,
+  and control current over 15 uA from 1.3 to 1.5 V up (findings D1, D2,
+  R24).
+- The parts of the comparator revision that were not built: a bias that
+  varies little with VCC and the corner, a lead set as a voltage, and a
+  first-stage output loaded only by small devices (cmp_bias_constant,
+  cmp_lead_voltage, cmp_output_gate_load).
+- crossing_en_fall_1v8 and crossing_well_forward (section 7), run with the
+  earlier comparator.
