@@ -356,9 +356,9 @@ covers it.
        1.8 V on the comparator bench, and no single lead ratio held both.
      - serious
      - Not fixed. A constant-gm reference on the held node failed its
-       headroom and droop (C1, C5, design note 21). The lead is now switched
+       headroom and droop (C1, C5, design note 21). The turn-off lead is now switched
        by the comparator's overdrive instead (design note 24), so the bias
-       spread no longer sets the lead at ss_cold, but the current at 1.8 V
+       spread no longer sets the turn-off lead at ss_cold, but the current at 1.8 V
        is still about twice the 15 uA budget.
      - Own rows ctrl_current_typical and ctrl_current_own_vcc, listed in
        signoff/pending while unmet; cmp prints bias_ua.
@@ -383,7 +383,7 @@ covers it.
      - serious
      - Tried and not kept (design note 22, attempt 6): moving the length to
        the series device made ff_hot turn off 9.3 ns late. B keeps its
-       loading, and the lead at low overdrive covers ss_cold.
+       loading, and the turn-off lead at low overdrive covers ss_cold.
      - cmp at every corner; rectify on the extracted core.
    * - R28
      - VCC inside its range is not covered by the sign-off points.
@@ -398,7 +398,7 @@ covers it.
      - The nominal figures at ss_cold are 3.42 ns and 1.13 % on the
        extracted core. `make mismatch` runs 30 samples on the extracted core
        at ss_cold, 1.0 V, because 30 extracted searches do not fit the
-       30-minute CI.
+       30-minute CI. Its worst sample reads 3.19 % and 6.61 ns.
      - doc/mismatch.md.
    * - R30
      - The plot tests and the model's simulation tests skipped when a tool
@@ -488,7 +488,7 @@ decks of its own, and stopped at five findings. The plan was dropped.
      - Class-A nodes on sub-microampere sinks switch in 13 to 21 ns at
        ss_cold.
      - serious
-     - The output gate stays a NAND driven by B, and the lead at low
+     - The output gate stays a NAND driven by B, and the turn-off lead at low
        overdrive absorbs the remaining lateness at ss_cold.
      - rectify on the extracted core at ss_cold.
    * - C3
@@ -496,7 +496,7 @@ decks of its own, and stopped at five findings. The plan was dropped.
        switch resistance: at ff_hot the switch opened 18 ns early and closed
        twice.
      - serious
-     - The lead is switched by the comparator's overdrive, 2x only where it
+     - The turn-off lead is switched by the comparator's overdrive, 2x only where it
        is slow. A lead taken from a switch replica lost half the first
        stage's gain (design note 22, attempt 2).
      - gate_pulses at every corner; the VCC sweep.
@@ -577,6 +577,7 @@ arrived. The others stand as open items.
        the latest sample at ss_cold turns off about 4 ns after the nominal
        and the budget's 3.3 ns spread is too small.
      - minor
-     - Measured on the extracted core by `make mismatch`; the pair is not
-       resized in this revision.
+     - Measured on the extracted core by `make mismatch`: the worst of 30
+       samples at ss_cold turns off 6.61 ns late (3.19 %), 3.2 ns after the
+       nominal 3.42 ns, within the 5 % limit. The pair is not resized.
      - doc/mismatch.md.

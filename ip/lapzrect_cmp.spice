@@ -43,10 +43,10 @@ XM4    B    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.8  l=2    ad=0.81  as=0.8
 * ----------------------------------------------------------------------------
 * Lead at low overdrive
 * ----------------------------------------------------------------------------
-* A second sink raises the lead to 2x while LO is high. LO is an inverter
+* A second sink raises the turn-off lead to 2x while LO is high. LO is an inverter
 * on A, so it is high only while A = VCC - Vsg(XM1) is small against VDDC,
 * where the comparator has little overdrive and turns off late (ss_cold at
-* 1.0 V, A near 0.22 V). At tt and ff_hot A sits 0.6 to 1.3 V up and the lead
+* 1.0 V, A near 0.22 V). At tt and ff_hot A sits 0.6 to 1.3 V up and this lead
 * stays 1.4x, because 2x opened the switch 50 ns early at ff_hot and 1.8 V.
 
 XMLD   B    LO   BL   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -454,7 +454,7 @@ proc comparator {sense in_join y0} {
     # ------------------------------------------------------------------
     # One l = 2 um device a cell, bottoms aligned so that one strap joins
     # the gate pads. The drain net by cell is HX for X, B for 4, A for 3,
-    # NB for B and BL for L, and D is a dummy. The lead sink XMLS (L) is one
+    # NB for B and BL for L, and D is a dummy. The extra lead sink XMLS (L) is one
     # cell inside the right dummy, because a pair about the centre would
     # widen the row by two cells and move the output gate. Its centroid
     # lies 13 um from that of XM3 and XM4.

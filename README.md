@@ -83,7 +83,9 @@ The VCC sweep of the extracted core (`doc/sweep.md`, `make sweep`) meets
 every limit from 1.0 to 1.4 V at all three corners but control current, and
 closes a switch twice in a half cycle from 1.5 to 1.8 V at tt, 1.6 to 1.8 V
 at ss_cold and 1.5 to 1.6 V at ff_hot. Those points stand in
-`signoff/pending`.
+`signoff/pending`. Thirty mismatch samples at ss_cold and 1.0 V on the
+extracted core (`doc/mismatch.md`, `make mismatch`) give at worst 3.19%
+reverse charge and 6.61 ns of turn-off delay.
 
 Each figure's conditions and run, the start-up and silence figures, the
 crossings, the layout, the model and the open items are in

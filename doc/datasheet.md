@@ -183,7 +183,7 @@ VCC. The device rating of vmax_device is that of the 01v8 devices. The
 own-VCC rows carry the specification's limits to every corner.
 
 The ss_cold rows are met on the extracted core with the margin that the
-design budget sets (at most 5.4 ns and 2% nominal). The lead rises to 2x
+design budget sets (at most 5.4 ns and 2% nominal). The turn-off lead rises to 2x
 where the comparator's overdrive is small, and the hold after each opening
 is released once S has fallen (design notes 20 to 25). The control current
 follows VCC and misses its own budgets at tt and at ff_hot.
@@ -327,9 +327,10 @@ results.
 | EN falling at the drive that settles 1.8 V, ff_hot | schematic | 2.37 V across the core after EN falls and 2.03 V in the EN-low state (rating missed) |
 | EN low for 10 us, then high, tt | schematic | recovery in 4.25 us |
 | silence for 10 us, then restart, ss_cold | schematic | recovery in 11.25 us from 0.63 V |
-| 30 mismatch samples, ss_cold, VCC 1.0 V | schematic | worst reverse charge 7.47% and turn-off delay 10.7 ns (missed), nominal 3.46% and 7.4 ns |
+| 30 mismatch samples, ss_cold, VCC 1.0 V, earlier comparator | schematic | worst reverse charge 7.47% and turn-off delay 10.7 ns (missed), nominal 3.46% and 7.4 ns |
 | tt, VCC 1.0 V, earlier comparator | core extracted | every row met, reverse charge 4.65% |
 | tt, VCC 1.8 V, earlier comparator | core extracted | two gate pulses in a half cycle and 1.998 V across a core device (missed) |
+| 30 mismatch samples, ss_cold, VCC 1.0 V, revised comparator (X1) | core extracted | worst reverse charge 3.19% and turn-off delay 6.61 ns (sample 19), met; mean 1.74% and 4.45 ns |
 | restarts at the drive that settles 1.0 V, ss_cold and tt | schematic | every case recovers but the start with the store charged at ss_cold (0.26 V after 200 us, missed) |
 | VCC 1.0 to 1.8 V at tt, ss_cold and ff_hot (W1 to W3) | core extracted | two gate pulses from 1.5 to 1.8 V at tt, 1.6 to 1.8 V at ss_cold and 1.5 to 1.6 V at ff_hot (missed); control current above 15 uA from 1.3 to 1.5 V up |
 
@@ -372,7 +373,7 @@ from 19 to 5 fF. The extracted core still opens the switch about 4 ns later
 than the schematic at ss_cold (design notes 8 and 14). The remaining 6 fF
 on B is mostly the drain and gate metal of the devices themselves. The
 revised comparator adds eleven small devices per side: the hold latch and
-the LO inverter beside the EN logic, the lead switch just above the output
+the LO inverter beside the EN logic, the switch of the extra lead just above the output
 sink on B's riser (B grows by 0.4 fF), and the 1.2/2 lead sink in the sink
 row beside the hold sinks, on the shared gate strap, though not in common
 centroid with the reference and output sinks.
@@ -608,15 +609,15 @@ to fail, as the table gives.
 | `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | caught in S1 (section 9.6) |
 | `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
 
-The whole of `.ci/run` ran on a clean clone of commit 43b8f0e with an empty
-HOME (S1 and S2). The commits after it brought its figures into this page
-and the README, redrew `rectify_tt.png` and `corners.png` from it, renamed
-the model's early-opening level and merged helpers that stood twice, with
-no change of behaviour. The run took 1707 s on 8 cores, within the 30 minutes
-that CI aims at, with the core's configuration running beside the
-rectifier's. Both configurations end SIGNOFF OPEN, every failing item stands
-in `signoff/pending`, and the faults check catches all three planted
-faults.
+S1 and S2 ran the sign-off of `make check` on commit 5e3fa83 in the work
+tree, while the VCC sweep and the mismatch run shared the 8 cores, so their
+74 minutes say nothing of CI's time. Both configurations end with every
+failing item in `signoff/pending`, and the faults check catches all three
+planted faults. The comparator's sink fault still applies to the revised
+cell and fails cmp_turnoff_delay at every corner (27.7, 12.7 and 62.7 ns at
+tt, ss_cold and ff_hot in a comparator-bench run of the patched cell made
+before the keeper change of design note 25). `.ci/run` prints its own
+elapsed time.
 
 ### 10.2 Benches
 
@@ -624,8 +625,8 @@ The table lists the benches and the rows they serve.
 
 | bench | kind | rows |
 |---|---|---|
-| `bench/rectify` | command | pce_typical, pce, pce_mismatch, reverse_charge, turnoff_delay, active_current, pce_stretch, and the own rows at each corner's own VCC |
-| `bench/idle` | command | idle_current, idle_every_corner |
+| `bench/rectify` | command | pce_typical, pce, pce_mismatch, reverse_charge, turnoff_delay, active_current, pce_stretch, crest, ctrl_current_typical, ctrl_current_own_vcc, and the own rows at each corner's own VCC |
+| `bench/idle` | command | idle_current, idle_every_corner, idle_vcc_range, idle_typical_budget |
 | `bench/coldstart` | command | cold_start, well_forward_start |
 | `bench/cmp.sp` | deck | cmp_turnoff_delay, cmp_trip_offset |
 | `bench/model` | command | model_gap, model_sweep_pce, model_cold_start |

@@ -281,7 +281,7 @@ to lift BN only once B is below 0.3 V, and then on tens of nanoamperes.
 The lateness budget at ss_cold is 5.4 ns nominal, so that 30 untrimmed
 samples hold the 5 % reverse-charge limit (about 8.7 ns). The driver and
 output inverter take 4.7 ns, which leaves under 1 ns for the first two
-stages unless the switch is opened early. The lead needed in time is
+stages unless the switch is opened early. The turn-off lead needed in time is
 therefore about 7 ns at ss_cold. The same lead in voltage is worth 4 ns at
 ss_cold (2.6 mV/ns, 218 Ohm), 12 ns at tt (0.83 mV/ns, 57 Ohm) and 20 ns at
 ff_hot and 1.8 V (0.49 mV/ns, 23 Ohm), because S falls through VCC at the
@@ -363,7 +363,7 @@ follows its overdrive, which node A measures directly: A = VCC - Vsg(XM1)
 is 0.22 V at ss_cold and 1.0 V, about 0.6 V at tt and 1.2 V and 1.3 V at
 ff_hot and 1.8 V. An inverter on A (0.42/2 pfet, 0.42/0.5 nfet, trip near
 0.35 V at VDDC 1.0 V and 0.45 V at 1.2 V) switches a second sink of 0.6x
-onto B while A is low, which raises the lead from 1.4x to 2x. Its long
+onto B while A is low, which raises the turn-off lead from 1.4x to 2x. Its long
 pull-up sits at its threshold for the A levels of normal operation, so it
 draws no measurable crowbar current. With the released hold of note 23 the
 rectify bench (schematic with the estimates) gave the figures below.
