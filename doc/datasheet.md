@@ -530,9 +530,12 @@ The tables of this section come from M1 to M3 and A1 on the earlier
 comparator. With the revised comparator the model takes its block benches
 from the new extracted core in S1, and it reads 80.42% against the
 transistors' 80.43% at tt and 1.2 V (model_gap 0.02 pp), with its lowest
-swept PCE at 74.5% (tt, 1.8 V). Its VCC curve against the transistor sweep
-of the revised core is not drawn, and the long-record plots of section 9.5
-are of the earlier comparator.
+swept PCE at 74.5% (tt, 1.8 V). `doc/sweep.png` draws the model's PCE at
+tt (from S1's model run) against the transistor sweep W1 to W3 of the
+revised core: the model stays within about 1.5 points of the transistors
+from 1.0 to 1.4 V and does not show the PCE lost to the second gate pulse
+from 1.5 V up. The long-record plots of section 9.5 are of the earlier
+comparator.
 
 The control block bench closes the gate twice at its 1.8 V point at tt
 (design note 18) and at ss_cold. A1 shows the same second pulse on the

@@ -84,6 +84,6 @@ The points below miss a limit or have no figures.
 
 ## 6. PCE and reverse charge
 
-Figure 1 shows PCE and reverse charge against settled VCC at each corner.
+Figure 1 shows PCE and reverse charge against settled VCC at each corner, with the behavioural model's PCE at tt from `build/signoff/lapzrect/spec/model/tt/sweep_vcc.txt`.
 
 ![PCE and reverse charge against VCC](sweep.png)
