@@ -172,15 +172,18 @@ def top_level(enable):
     return "\n".join(lines)
 
 
-def placement(settings, amplitude, state, enable="vcc"):
-    """Plate, rectifier body, store and load at top level, EN on the given net."""
+def placement(settings, amplitude, state, enable="vcc", envelope=""):
+    """Plate, rectifier body, store and load at top level, EN on the given net.
+
+    envelope holds further plate parameters, such as the drive's ramp.
+    """
     return f""".include "{settings['header']}"
 .include "{settings['netlist']}"
 .include "{ROOT / 'bench' / 'pzt_bvd.spice'}"
 
 xpzt   acp acn pzt_bvd amplitude={amplitude:.9g} frequency={settings['frequency']:.9g}
 +      phase={state['phase']:.9g} current={state['current']:.9g} voltage={state['voltage']:.9g}
-+      kick={state.get('kick', 0.0):.9g}
++      kick={state.get('kick', 0.0):.9g} {envelope}
 {top_level(enable)}
 xstore vcc 0 lapzrect_store
 rload  vcc 0 {settings['rload']:.9g}

@@ -18,11 +18,17 @@
 * where the last one crossed zero, instead of ringing the plate up from rest,
 * which takes microseconds and drains the store. kick adds a sine in phase
 * with the drive that decays by e over kick_periods, to lift the first crests.
+* The drive's envelope rises linearly from ramp_start over ramp_time. BENV
+* adds the drive times the envelope less one, so the defaults leave it at
+* exactly 0 V.
 
 .subckt pzt_bvd ACP ACN amplitude=1 frequency=4e6 phase=0 current=0 voltage=0 kick=0 kick_periods=3
++      ramp_start=-1 ramp_time=1e-9
 C0     ACP  ACN  15.64p
 VDRV   DRV0 ACN  sin(0 {amplitude} {frequency} 0 0 {phase})
-VKICK  DRV  DRV0 sin(0 {kick} {frequency} 0 {frequency / kick_periods} {phase})
+VKICK  DRV1 DRV0 sin(0 {kick} {frequency} 0 {frequency / kick_periods} {phase})
+BENV   DRV  DRV1 v = {amplitude} * (min(1, max(0, (time - {ramp_start}) / {ramp_time})) - 1)
++      * sin(6.283185307 * {frequency} * time + {phase} * 0.0174532925)
 RM     DRV  M1   456.6
 LM     M1   M2   0.3941m
 CM     M2   M3   4.018p

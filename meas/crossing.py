@@ -32,8 +32,9 @@ PASSIVE_SHARE = 0.8
 # lapzrect ties SP, SN and the wells VB to ACP, ACN and VDDC, so the restart
 # cases record one column for each and measure device stress on these.
 RESTART_NODES = ("acp", "acn", "vcc", "vddc", "gp", "gn")
-CASE_FIGURES  = ("settled_vcc_v", "lowest_vcc_v", "recovery_us", "end_vcc_v", "passive_end",
-                 "vmax_device_v", "well_forward_v", "pulses_fewest", "pulses_most", "record_us")
+CASE_FIGURES  = ("settled_vcc_v", "lowest_vcc_v", "recovery_us", "end_vcc_v", "end_share_pct",
+                 "passive_end", "vmax_device_v", "well_forward_v", "pulses_fewest", "pulses_most",
+                 "record_us")
 
 
 class SettleError(Exception):
@@ -187,6 +188,7 @@ def restart_case(waveform, frequency, event, start, settled):
         "lowest_vcc_v":   float(waveform["vcc"][after].min()),
         "recovery_us":    1e6 * recovered,
         "end_vcc_v":      end_vcc,
+        "end_share_pct":  100 * end_vcc / settled,
         "passive_end":    int(end_vcc < PASSIVE_SHARE * settled),
         "vmax_device_v":  vmax,
         "well_forward_v": well,

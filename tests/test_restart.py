@@ -31,6 +31,7 @@ def test_charged_start_known_answer(tmp_path):
     assert figures["lowest_vcc_v"]  == pytest.approx(0.9, abs=1e-4)
     assert figures["settled_vcc_v"] == case.settled
     assert figures["end_vcc_v"]     == pytest.approx(1.0, abs=1e-4)
+    assert figures["end_share_pct"] == pytest.approx(100.0, abs=1e-2)
     assert figures["passive_end"]   == 0
     assert figures["pulses_fewest"] == figures["pulses_most"] == 1
     assert figures["record_us"]     == pytest.approx(50.0, abs=1e-6)
@@ -108,6 +109,13 @@ def test_passive_end_follows_the_settled_value(tmp_path):
     case = StartCase(corners=((0, 0.0), (20, 0.9)))
     assert figures_of(case, tmp_path, settled=1.2)["passive_end"] == 1
     assert figures_of(case, tmp_path, settled=1.0)["passive_end"] == 0
+
+
+def test_end_share_against_the_settled_value(tmp_path):
+    # a 0.9 V end is 75% of 1.2 V and 90% of 1.0 V, a factor of 2 off either way
+    case = StartCase(corners=((0, 0.0), (20, 0.9)))
+    assert figures_of(case, tmp_path, settled=1.2)["end_share_pct"] == pytest.approx(75.0, abs=0.02)
+    assert figures_of(case, tmp_path, settled=1.0)["end_share_pct"] == pytest.approx(90.0, abs=0.02)
 
 
 # ----------------------------------------------------------------------------
