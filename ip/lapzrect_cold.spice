@@ -15,13 +15,20 @@ XDN    VCC  VCC  ACN  VDDC sky130_fd_pr__pfet_01v8 w=20   l=0.18 ad=5.8   as=5.8
 * ----------------------------------------------------------------------------
 * Held rail VDDC, the wells and the control supply
 * ----------------------------------------------------------------------------
-* While VCC is low each AC crest charges VDDC through a pfet gated by VCC.
-* The same pfet discharges VDDC into the falling AC node once VDDC is a
-* threshold above VCC, so during a start VDDC holds near VCC plus one pfet
-* threshold and the control runs at 0.8 to 1 V from a VCC of 0.1 V up.
+* Each AC crest charges VDDC through a pfet gated by VCC (XMVP, XMVN) in
+* series with a pfet gated by the opposite AC node (XMBP, XMBN). The low-side
+* pair holds that node near VSS at the crest, and it is high for the rest of
+* the half cycle, so VDDC is not drained back into its own AC node and holds
+* near the crest from rest and on the passive plateau. Under drive the crest
+* stands less than a threshold over VCC, so the pair is off.
 
-XMVP   VDDC VCC  ACP  VDDC sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMVN   VDDC VCC  ACN  VDDC sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 64 um holds VDDC above 0.9 V at ss_cold while VCC passes 0.5 to 0.9 V,
+* where the crest stands only about a threshold over VCC and the control
+* draws over 1 uA from VDDC
+XMVP   MVP  VCC  ACP  VDDC sky130_fd_pr__pfet_01v8 w=64   l=0.18 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMBP   VDDC ACN  MVP  VDDC sky130_fd_pr__pfet_01v8 w=64   l=0.18 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMVN   MVN  VCC  ACN  VDDC sky130_fd_pr__pfet_01v8 w=64   l=0.18 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMBN   VDDC ACP  MVN  VDDC sky130_fd_pr__pfet_01v8 w=64   l=0.18 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * Under drive the switch gates also close these replicas, so VDDC follows
 * the conducting AC node. 16 um recharges the hold within a few ns of
