@@ -3,8 +3,8 @@ lapzrect comparator trip offset, delays and bias under its driver and switch
 * cmp.sp  Comparator timing and bias at two operating points
 * ----------------------------------------------------------------------------
 
-* The held rail sits near VCC plus one pfet threshold on the passive
-* plateau of a start, so the plateau point runs the control at 0.95 V.
+* The held rail stands below the AC crest on the passive plateau of a
+* start, and the plateau point runs the control at 0.95 V.
 .param plateau_vcc  = 0.5
 .param plateau_vddc = 0.95
 

@@ -411,9 +411,14 @@ covers it.
      - At ss_cold under the drive that settles 1.0 V, a start with the store
        charged and the plate at rest ends on the passive branch at 0.29 V.
      - serious
-     - Not fixed in the circuit. The restart cases run as crossings.
-     - The restart crossings of doc/crossings.md; restart_after_silence in
-       signoff/pending.
+     - Fixed with R37. The case recovers in 41 us.
+     - restart_charged in the restart crossings of doc/crossings.md.
+   * - R37
+     - A drive ramped over 60 us or dipped 15 % for 8 us leaves VCC at 0.27
+       to 0.46 V, with VDDC near 0.8 V.
+     - serious
+     - Wider crest pfets, blocked by the opposite AC node (design note 26).
+     - ramp_recovery, dip_recovery.
 
 8. Findings on the revision after the extracted core
 ====================================================

@@ -343,13 +343,17 @@ The second table gives tt.
 | 3 us silence (`restart_silence_3us`) | 2.75 us | 0.841 V | 1.001 V | 0 | 1.427 V | 0.571 V |
 | 10 us silence (`restart_silence_10us`) | 6.75 us | 0.599 V | 1.001 V | 0 | 1.368 V | 0.589 V |
 
-At ss_cold the start with the store charged does not recover. With the
-comparators cold the gates stay at VDDC and VCC falls through the load. The
-gates pulse again later, but VCC keeps falling and stays near 0.26 V to the
-end at 200 us, where each high-side gate is low while its AC node falls
-from just below VCC to ground (the currents were not recorded). This is
-finding R31, listed as restart_after_silence in signoff/pending. Every
-other case at both corners recovers, and at tt the charged start recovers
+In these runs the start with the store charged at ss_cold does not
+recover. With the comparators cold the gates stay at VDDC and VCC falls
+through the load. The gates pulse again later, but VCC keeps falling and
+stays near 0.26 V to the end at 200 us, where each high-side gate is low
+while its AC node falls from just below VCC to ground (finding R31). With
+the wider crest pfets of design note 26 the same case recovers:
+`signoff sim bench/crossings.toml restart_charged --corner ss_cold
+--schematic --samples 0 --out build/w_r31` on commit 02213f4 gives a lowest
+VCC of 0.364 V, recovery in 41 us, 1.001 V at the end, 1.730 V across a
+device and 0.603 V of well forward bias. The other cases were not run
+again after that change. Every other case at both corners recovers, and at tt the charged start recovers
 in 6.5 us. No device voltage exceeds 1.95 V. The well forward bias exceeds
 the project's own 0.6 V in most cases, as in the cold starts of section 7.
 The restart benches have no row for it.

@@ -50,11 +50,14 @@ threshold below VDDC, so the next rise of S meets the comparator's own
 threshold. Each driver is a three-stage tapered inverter chain.
 
 The comparators and drivers run from VDDC, a rail of the cold-start block.
-During a start each AC crest charges VDDC through a pfet gated by VCC. This
-holds VDDC near VCC plus one pfet threshold (0.8 to 1 V) while VCC is still
-near 0.1 V, so the switches take over from the first microseconds. Under
-drive the switch gates also close two replica pfets from each AC node to
-VDDC, and in silence a 0.5 MOhm pfet ties VDDC to VCC. VDDC is also the well
+Each AC crest charges VDDC through a 64 um pfet gated by VCC in series with
+one gated by the opposite AC node. The second pfet is off while the opposite
+node is high, so VDDC is not drained back into its own AC node and holds
+near the crest while VCC is low, from rest and on the passive plateau. The
+switches therefore take over from the plateau however the drive arrives.
+Under drive the crest stands less than a threshold over VCC and this path
+is off, while the switch gates close two replica pfets from each AC node to
+VDDC. In silence a 0.5 MOhm pfet ties VDDC to VCC. VDDC is also the well
 of every high-side pfet. EN is read on VDDC by an inverter ratioed about
 3000:1, so EN tied to VCC reads high from about 0.4 V.
 
@@ -123,8 +126,11 @@ runs.
 
 | run | command | view |
 |---|---|---|
-| S1 | `signoff run signoff/lapzrect.toml` on commit 5e3fa83, in the work tree on 8 cores shared with W1 to W3 and X1 | core extracted, cold path and store schematic |
+| S1 | `signoff run signoff/lapzrect.toml` by `make check` on commit 02213f4, in the work tree on 8 cores | core extracted, cold path and store schematic |
 | S2 | `signoff run signoff/lapzrect_core.toml` beside S1 | layout checks, core extracted |
+| C1 | `signoff sim signoff/lapzrect.toml coldstart --corner C --samples 0 --out build/cs_C` with C = tt, ss_cold, ff_hot, with the coldstart bench of the present commit | core extracted |
+| D1 to D3 | `signoff sim signoff/lapzrect.toml drive_change --corner C --samples 0 --at vdd=... --out build/dcs_C`, VCC 1.4, 1.6 and 1.8 V at tt and ss_cold and 1.0 to 1.8 V at ff_hot, commit 02213f4 | core extracted |
+| K1 | `signoff sim bench/crossings.toml restart_charged --corner ss_cold --schematic --samples 0 --out build/w_r31`, commit 02213f4 | schematic |
 | W1 to W3 | `signoff sim signoff/lapzrect.toml rectify --corner C --samples 0 --at vdd=1.0,...,1.8 -j 2 --out build/sweep/C` with C = tt, ss_cold, ff_hot (`make sweep`), commit 5e3fa83 | core extracted |
 | X1 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --samples 30 --at vdd=1.0 -j 4 --out build/mismatch` (`make mismatch` runs it with `-j 2`), commit 5e3fa83 | core extracted |
 | M1 | `signoff sim signoff/lapzrect.toml model --corner tt --samples 0 --out build/try_model`, commit 43b8f0e | model, block benches and transistor search on the earlier extracted core |
@@ -133,10 +139,14 @@ runs.
 | A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at`, commit 43b8f0e | earlier core, extracted |
 | R1 | the earlier `.ci/run` on a clean clone of commit 43b8f0e, its `signoff run signoff/lapzrect.toml` | earlier core, extracted |
 
-S1 and S2 are the whole of `make check`'s sign-off on the commit that drew
-the revised comparator. M1 to M3 ran on the earlier comparator (commit
-43b8f0e) and give the model's detailed tables of section 9; S1 gives the
-model's rows on the revised one.
+S1 and S2 are the whole of `make check`'s sign-off on the commit that
+widened the crest pfets of the held rail. In S1 the coldstart bench's
+passive-plateau search failed to settle at ss_cold, because it did not
+carry VDDC from one transient to the next, so the cold-start figures come
+from C1 with the bench that does. W1 to W3 and X1 ran on commit 5e3fa83,
+before that change. M1 to M3 ran on the earlier comparator (commit 43b8f0e)
+and give the model's detailed tables of section 9; S1 gives the model's rows
+on the present core.
 
 The core is the extracted netlist in S1 and in every run after it. The
 sign-off tool still labels the transistor rows "on the schematic", because
@@ -154,27 +164,29 @@ corners at which the row is judged. Rows marked open stand in
 | pce | rectify, VCC 1.2 V, every corner | 80.4% | 78.8% (ff_hot) | core extracted | at least 65% (specification) | met | S1 |
 | pce_mismatch | rectify, VCC 1.2 V, worst of 30 samples | 80.2% (sample 20) | tt only | core extracted | at least 60% (specification) | met | S1 |
 | pce_stretch | rectify, VCC 1.2 V | 80.4% | tt only | core extracted | at least 80% (specification, stretch) | met | S1 |
-| reverse_charge | rectify, VCC 1.0 V | not judged | 1.13% (ss_cold) | core extracted | at most 5% (specification) | met | S1, S2 |
-| turnoff_delay | rectify, VCC 1.0 V | not judged | 3.42 ns (ss_cold) | core extracted | at most 10 ns (specification) | met | S1 |
-| idle_current | idle, worst of three silences | 0.62 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
+| reverse_charge | rectify, VCC 1.0 V | not judged | 1.15% (ss_cold) | core extracted | at most 5% (specification) | met | S1, S2 |
+| turnoff_delay | rectify, VCC 1.0 V | not judged | 3.56 ns (ss_cold) | core extracted | at most 10 ns (specification) | met | S1 |
+| idle_current | idle, worst of three silences | 0.13 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
 | active_current | rectify, VCC 1.2 V | 10.6 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
-| cold_start | coldstart, drive that settles 1.2 V | 4.9 us | 8.2 us (ss_cold) | core extracted | at most 500 us (specification) | met | S1 |
-| model_gap | model against rectify, VCC 1.2 V | 0.02 pp | tt only | model | at most 3 pp (specification) | met | S1 |
-| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.5% | 74.5% (tt) | model | at least 60% (specification, stretch) | met | S1 |
-| model_cold_start (own) | model, drive that settles 1.2 V | 6.31 us | 11.7 us (ss_cold) | model | at most 500 us (own) | met | S1 |
+| cold_start | coldstart, drive that settles 1.2 V | 4.4 us | 6.3 us (ss_cold) | core extracted | at most 500 us (specification) | met | C1 |
+| model_gap | model against rectify, VCC 1.2 V | 0.08 pp | tt only | model | at most 3 pp (specification) | met | S1 |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.4% | 74.4% (tt) | model | at least 60% (specification, stretch) | met | S1 |
+| model_cold_start (own) | model, drive that settles 1.2 V | 5.92 us | 10.3 us (ss_cold) | model | at most 500 us (own) | met | S1 |
 | vmax_device (own) | rectify, own VCC | 1.43 V | 1.91 V (ff_hot) | core extracted | at most 1.95 V (own, device rating) | met | S1 |
 | gate_pulses (own) | rectify, own VCC | 1 | 1 | core extracted | exactly 1 (own) | met | S1 |
-| pce_own_vcc (own) | rectify, own VCC | 80.4% | 74.8% (ff_hot) | core extracted | at least 65% (own) | met | S1 |
-| reverse_charge_own_vcc (own) | rectify, own VCC | 0.68% | 1.13% (ss_cold) | core extracted | at most 5% (own) | met | S1 |
-| turnoff_delay_own_vcc (own) | rectify, own VCC | -8.7 ns | 3.4 ns (ss_cold) | core extracted | at most 10 ns (own) | met | S1 |
-| well_forward (own) | rectify, own VCC, tt and ff_hot | 0.25 V | 0.25 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
-| well_forward_start (own) | coldstart, tt and ff_hot | 0.69 V | 0.69 V (tt) | core extracted | at most 0.6 V (own) | open | S1 |
-| idle_every_corner (own) | idle, every corner | 0.62 nA | 16.6 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
-| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | 0.10 and 0.25 nA | tt only | core extracted | at most 5 nA (own) | met | S1 |
-| idle_typical_budget (own) | idle, tt, VCC 1.2 V | 0.62 nA | tt only | core extracted | at most 2.5 nA (own) | met | S1 |
+| pce_own_vcc (own) | rectify, own VCC | 80.4% | 74.7% (ff_hot) | core extracted | at least 65% (own) | met | S1 |
+| reverse_charge_own_vcc (own) | rectify, own VCC | 0.69% | 1.15% (ss_cold) | core extracted | at most 5% (own) | met | S1 |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | -8.5 ns | 3.6 ns (ss_cold) | core extracted | at most 10 ns (own) | met | S1 |
+| well_forward (own) | rectify, own VCC, tt and ff_hot | 0.24 V | 0.24 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
+| well_forward_start (own) | coldstart, tt and ff_hot | 0.61 V | 0.61 V (tt) | core extracted | at most 0.6 V (own) | open | C1 |
+| idle_every_corner (own) | idle, every corner | 0.13 nA | 18.8 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
+| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | 0.52 and 0.27 nA | tt only | core extracted | at most 5 nA (own) | met | S1 |
+| idle_typical_budget (own) | idle, tt, VCC 1.2 V | 0.13 nA | tt only | core extracted | at most 2.5 nA (own) | met | S1 |
 | crest (own) | rectify, ff_hot, VCC 1.8 V | not judged | 0.117 V (ff_hot) | core extracted | at most 0.12 V (own) | met | S1 |
 | ctrl_current_typical (own) | rectify, tt, VCC 1.2 V | 10.6 uA | tt only | core extracted | at most 8 uA (own) | open | S1 |
 | ctrl_current_own_vcc (own) | rectify, own VCC, ss_cold and ff_hot | not judged | 28.4 uA (ff_hot) | core extracted | at most 15 uA (own) | open | S1 |
+| ramp_recovery (own) | drive_change, drive that settles 1.0 V ramped from rest over 60 us, VCC 60 us later over its settled value | 100.0% | 100.0% (ss_cold) | core extracted | at least 95% (own) | met | S1 |
+| dip_recovery (own) | drive_change, drive 15% low for 8 us, VCC 30 us later over its settled value, VCC 1.0 and 1.2 V | 100.0% | 89.0% (ss_cold, 1.0 V) | core extracted | at least 95% (own) | open | S1 |
 | cmp_turnoff_delay (own) | cmp, own VCC | -8.4 ns | -3.8 ns (ss_cold) | schematic cells | at most 10 ns (own) | met | S1 |
 | cmp_trip_offset (own) | cmp, own VCC | 8.1 mV | 8.1 mV (tt) | schematic cells | -15 to 15 mV (own) | met | S1 |
 
@@ -197,16 +209,16 @@ The rectify bench prints the following figures at tt with VCC settled at
 |---|---|
 | PCE (pce_pct) | 80.4% |
 | input and output power (pin_uw, pout_uw) | 90.4 uW, 72.7 uW |
-| drive amplitude of the BVD source (drive_v) | 1.446 V |
-| reverse charge (reverse_charge_pct) | 0.68% |
+| drive amplitude of the BVD source (drive_v) | 1.445 V |
+| reverse charge (reverse_charge_pct) | 0.69% |
 | high-side forward charge over the charge delivered (hs_share_pct) | 106% |
-| turn-off delay (turnoff_delay_ns) | -8.7 ns |
+| turn-off delay (turnoff_delay_ns) | -8.5 ns |
 | turn-on delay (turnon_delay_ns) | 8.9 ns |
 | control current (ctrl_current_ua) | 10.6 uA |
 | loss in the control ports, the high-side switches and the rest (loss_ctrl_uw, loss_hs_uw, loss_rest_uw) | 13.0, 2.8 and 1.9 uW |
-| highest AC node over VCC (crest_v) | 0.225 V |
+| highest AC node over VCC (crest_v) | 0.224 V |
 | highest voltage across a core device (vmax_device_v) | 1.43 V |
-| forward bias of a p+ node over its well (well_forward_v) | 0.25 V |
+| forward bias of a p+ node over its well (well_forward_v) | 0.24 V |
 
 The figure shows two carrier periods of the final rectify transient of S1 at
 tt, drawn by `doc/plot_rectify.py` from that run's rectify record. Each
@@ -244,7 +256,9 @@ from a density of 7750 kg/m3 and a thickness-mode velocity of 2 fs t =
 The subcircuit can start with a given drive phase, motional current and Cm
 voltage, so that a transient starts where the last one crossed zero. A
 decaying kick in phase with the drive lifts the first crests of a transient
-that starts with cold comparators (design note 15).
+that starts with cold comparators (design note 15). The drive's envelope can
+also rise linearly from a given time over a given length, which the ramp
+case of section 6.4 uses, and it is flat by default.
 
 ## 6. Start-up, idle and silence
 
@@ -252,13 +266,13 @@ that starts with cold comparators (design note 15).
 
 The coldstart bench finds the drive that settles 1.2 V, starts from rest
 with EN tied to VCC and stops when VCC reaches 1.0 V. The table gives its
-figures at each corner, with the model's time from M1 to M3 beside them.
+figures at each corner, with the model's time beside them.
 
-| corner | time to 1.0 V, S1 | time to 1.0 V, model, S1 | passive plateau, EN low, S1 | well forward bias, S1 |
+| corner | time to 1.0 V, C1 | time to 1.0 V, model, S1 | passive plateau, EN low, C1 | well forward bias, C1 |
 |---|---|---|---|---|
-| tt | 4.9 us | 6.31 us | 0.45 V | 0.69 V |
-| ss_cold | 8.2 us | 11.7 us | 0.37 V | 0.75 V, printed, not judged |
-| ff_hot | 3.5 us | 4.31 us | 0.56 V | 0.60 V |
+| tt | 4.4 us | 5.92 us | 0.40 V | 0.61 V |
+| ss_cold | 6.3 us | 10.3 us | 0.33 V | 0.66 V, printed, not judged |
+| ff_hot | 3.3 us | 4.04 us | 0.51 V | 0.53 V |
 
 The switches pass net forward charge from the first carrier period at every
 corner (takeover_vcc_v below 1 mV), because the switch gates rest near 0 V
@@ -274,9 +288,9 @@ attempted.
 The idle bench rings the plate down from full drive and then holds three
 copies of the rectifier in silence for 60 s, from the rung-down state and
 from both latched states of the low-side pair. It takes the worst mean
-current from VCC, with the load and store excluded. S1 gives 0.62 nA at tt
-(0.10 and 0.25 nA with VCC at 1.0 and 1.8 V), 0.07 nA at ss_cold and
-16.6 nA at ff_hot. The rung-down state and both latched states read the
+current from VCC, with the load and store excluded. S1 gives 0.13 nA at tt
+(0.52 and 0.27 nA with VCC at 1.0 and 1.8 V), 0.07 nA at ss_cold and
+18.8 nA at ff_hot. The rung-down state and both latched states read the
 same current at every corner. The hold latch of each comparator is reset
 while its held node is discharged, so it draws nothing in silence (design
 note 25).
@@ -300,9 +314,41 @@ on the schematic, in `signoff sim bench/crossings.toml silence --corner
 ss_cold --schematic --samples 0 -j 2 --out build/crossings/silence`. A
 shorter silence was run later with the revised comparator: silences of 1,
 3 and 10 us recover in 1.25, 4.0 and 12.0 us at ss_cold and in 1.25, 2.75
-and 6.75 us at tt, but a start with the store charged and the plate at rest
-stays near 0.26 V at ss_cold (section 12 of `doc/crossings.md`, schematic).
-The finding stands in `signoff/pending` as restart_after_silence.
+and 6.75 us at tt (section 12 of `doc/crossings.md`, schematic). A start
+with the store charged and the plate at rest at ss_cold, which stayed near
+0.26 V before the crest pfets of the held rail were widened, now falls to
+0.364 V and is back at 99% of its settled value in 41 us (K1, schematic).
+
+### 6.4 Drive ramp and dip
+
+The drive_change bench finds the drive that settles VCC at the row's value
+and runs two cases with it. In the ramp the drive rises linearly from 0 over
+60 us with the plate, the store and every node at rest, and VCC is read
+60 us after the ramp ends. In the dip the settled drive is lowered by 15%
+on a zero of the drive, restored 8 us later, and VCC is read 30 us after
+that. Each case stops 80 periods after VCC is back within 1% of its settled
+value. The figure of each row is the mean VCC of the last 20 periods over
+the settled value, which must be at least 95%. The table gives the figures
+of S1, where "back within 1%" counts from the end of the ramp or the dip.
+
+| corner, VCC | drive | ramp: VCC at the end | ramp: back within 1% | dip: lowest VCC | dip: VCC at the end | dip: back within 1% |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.0 V | 1.248 V | 100.0% | 21 us | 0.427 V | 89.0% | not within 30 us |
+| ss_cold, 1.2 V | 1.437 V | 100.0% | 7.75 us | 0.783 V | 100.0% | 12.75 us |
+| tt, 1.0 V | 1.228 V | 100.0% | 5.25 us | 0.629 V | 100.0% | 9.25 us |
+| tt, 1.2 V | 1.445 V | 100.0% | 1.75 us | 0.996 V | 100.0% | 4.0 us |
+
+Every ramp and every dip passes through the passive plateau, where VCC is
+below a pfet threshold and the comparators trip only near the crest. The
+held rail VDDC stays near the crest there, so the gates close while the AC
+node is still above VCC and the switches take over. At ss_cold with VCC
+settled at 1.0 V the dip takes longer than the row allows. The lowered drive
+leaves the crest below VCC, the comparators lose their bias, and the crest
+pfets recharge VDDC only once VCC has fallen to about 0.45 V, a threshold
+below the crest. VCC is then back at 89.0% of its settled value 30 us after
+the drive returns, still climbing, and a dip of this kind leaves VCC below
+the specified range for longer than 30 us. dip_recovery stands open in
+`signoff/pending`.
 
 ## 7. Crossings
 
@@ -360,7 +406,7 @@ gives the results of S2.
 | DRC, KLayout and Magic | no violation |
 | LVS | 88 devices and 13 ports match |
 | planted layout fault (a missing via to the low-side gates) | caught by LVS |
-| reverse_charge at ss_cold, VCC 1.0 V | 1.13%, met on the extracted core, held open because the cold path and the store have no layout |
+| reverse_charge at ss_cold, VCC 1.0 V | 1.15%, met on the extracted core, held open because the cold path and the store have no layout |
 
 ![The drawn core](layout.png)
 
@@ -528,11 +574,11 @@ corner (section 6.1).
 
 The tables of this section come from M1 to M3 and A1 on the earlier
 comparator. With the revised comparator the model takes its block benches
-from the new extracted core in S1, and it reads 80.42% against the
-transistors' 80.43% at tt and 1.2 V (model_gap 0.02 pp), with its lowest
-swept PCE at 74.5% (tt, 1.8 V). `doc/sweep.png` draws the model's PCE at
-tt (from S1's model run) against the transistor sweep W1 to W3 of the
-revised core: the model stays within about 1.5 points of the transistors
+from the extracted core in S1, and it reads 80.51% against the
+transistors' 80.43% at tt and 1.2 V (model_gap 0.08 pp), with its lowest
+swept PCE at 74.4% (tt, 1.8 V). `doc/sweep.png` draws the model's PCE at
+tt (from the model run of the sign-off on commit 5e3fa83) against the
+transistor sweep W1 to W3 of the revised core: the model stays within about 1.5 points of the transistors
 from 1.0 to 1.4 V and does not show the PCE lost to the second gate pulse
 from 1.5 V up. The long-record plots of section 9.5 are of the earlier
 comparator.
@@ -612,11 +658,12 @@ to fail, as the table gives.
 | `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | caught in S1 (section 9.6) |
 | `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
 
-S1 and S2 ran the sign-off of `make check` on commit 5e3fa83 in the work
-tree, while the VCC sweep and the mismatch run shared the 8 cores, so their
-74 minutes say nothing of CI's time. Both configurations end with every
-failing item in `signoff/pending`, and the faults check catches all three
-planted faults. The comparator's sink fault still applies to the revised
+S1 and S2 ran the sign-off of `make check` on commit 02213f4 in the work
+tree, with other runs sharing the 8 cores for part of its 44 minutes. S2
+ends with every failing item in `signoff/pending`. S1 ended SIGNOFF FAIL,
+because the coldstart bench gave no value at ss_cold (section 4), and its
+other failing items stand in `signoff/pending`. The faults check catches all
+three planted faults. The comparator's sink fault still applies to the revised
 cell and fails cmp_turnoff_delay at every corner (27.7, 12.7 and 62.7 ns at
 tt, ss_cold and ff_hot in a comparator-bench run of the patched cell made
 before the keeper change of design note 25).
@@ -641,6 +688,7 @@ The table lists the benches and the rows they serve.
 | `bench/rectify` | command | pce_typical, pce, pce_mismatch, reverse_charge, turnoff_delay, active_current, pce_stretch, crest, ctrl_current_typical, ctrl_current_own_vcc, and the own rows at each corner's own VCC |
 | `bench/idle` | command | idle_current, idle_every_corner, idle_vcc_range, idle_typical_budget |
 | `bench/coldstart` | command | cold_start, well_forward_start |
+| `bench/crossing drive_change` | command | ramp_recovery, dip_recovery |
 | `bench/cmp.sp` | deck | cmp_turnoff_delay, cmp_trip_offset |
 | `bench/model` | command | model_gap, model_sweep_pce, model_cold_start |
 
@@ -661,7 +709,9 @@ periods takes about 100 s at tt.
 
 `bench/coldstart` prints t_1v0_us, takeover_vcc_v (the mean VCC of the
 first period in which the switches pass net forward charge) and
-passive_plateau_v. `bench/cmp.sp` drives one comparator, loaded by its
+passive_plateau_v. `bench/crossing drive_change` runs the drive search, then
+the ramp and the dip of section 6.4, and prints the restart-case figures of
+each with the prefix ramp_ or dip_. `bench/cmp.sp` drives one comparator, loaded by its
 driver and switch, through 100 Ohm at the corner's VCC and at a plateau
 point (VCC 0.5 V, VDDC 0.95 V).
 
@@ -680,11 +730,12 @@ The following stand in `signoff/pending`, each with its reason:
   control current (10.6 uA at tt and 1.2 V against 8 uA, 28.4 uA at
   ff_hot and 1.8 V against 15 uA). The held resistor tail follows VCC, and
   a constant-gm tail on the held node failed its headroom (design note 21).
-- well_forward_start at tt (0.691 V), not yet attempted.
+- well_forward_start at tt (0.605 V), not yet attempted.
 - reverse_charge in the core's configuration, met on the extracted core
-  (1.13%) but held open there until the cold path and the store are drawn.
-- restart_after_silence, finding R31: the start with the store charged and
-  the plate at rest at ss_cold stays near 0.26 V.
+  (1.15%) but held open there until the cold path and the store are drawn.
+- dip_recovery at ss_cold with VCC settled at 1.0 V: 30 us after a 15% dip
+  of the drive for 8 us, VCC is back at only 89.0% of its settled value and
+  still climbing (section 6.4).
 - The VCC sweep's missed points at each corner (sweep_tt, sweep_ss_cold,
   sweep_ff_hot): a second gate pulse from 1.5 or 1.6 V up, with up to 12%
   reverse charge at ff_hot and 1.6 V, 1.958 and 1.979 V across a device at
