@@ -89,7 +89,11 @@ switch twice in a half cycle from 1.5 to 1.8 V at tt, 1.6 to 1.8 V at
 ss_cold and 1.5 to 1.6 V at ff_hot. Those points stand in
 `signoff/pending`. Thirty mismatch samples at ss_cold and 1.0 V on the
 extracted core (`doc/mismatch.md`, `make mismatch`, same commit) give at
-worst 3.19% reverse charge and 6.61 ns of turn-off delay.
+worst 3.19% reverse charge and 6.61 ns of turn-off delay. The drive ramp
+and dip of `drive_change` recover within 4 us from 1.4 to 1.8 V at tt and
+ss_cold and from 1.0 to 1.8 V at ff_hot (section 6.4 of `doc/datasheet.md`),
+while a 15% dip at ss_cold with VCC at 1.0 V leaves VCC at 89.0% of its
+settled value 30 us after the drive returns.
 
 Each figure's conditions and run, the start-up and silence figures, the
 crossings, the layout, the model and the open items are in

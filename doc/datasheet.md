@@ -130,6 +130,7 @@ runs.
 | S2 | `signoff run signoff/lapzrect_core.toml` beside S1 | layout checks, core extracted |
 | C1 | `signoff sim signoff/lapzrect.toml coldstart --corner C --samples 0 --out build/cs_C` with C = tt, ss_cold, ff_hot, with the coldstart bench of the present commit | core extracted |
 | D1 to D3 | `signoff sim signoff/lapzrect.toml drive_change --corner C --samples 0 --at vdd=... --out build/dcs_C`, VCC 1.4, 1.6 and 1.8 V at tt and ss_cold and 1.0 to 1.8 V at ff_hot, commit 02213f4 | core extracted |
+| X2 | `signoff sim signoff/lapzrect.toml drive_change --corner ss_cold --samples 3 --at vdd=1.0 -j 3 --out build/dcm_ss`, commit 02213f4 | core extracted |
 | K1 | `signoff sim bench/crossings.toml restart_charged --corner ss_cold --schematic --samples 0 --out build/w_r31`, commit 02213f4 | schematic |
 | W1 to W3 | `signoff sim signoff/lapzrect.toml rectify --corner C --samples 0 --at vdd=1.0,...,1.8 -j 2 --out build/sweep/C` with C = tt, ss_cold, ff_hot (`make sweep`), commit 5e3fa83 | core extracted |
 | X1 | `signoff sim signoff/lapzrect.toml rectify --corner ss_cold --samples 30 --at vdd=1.0 -j 4 --out build/mismatch` (`make mismatch` runs it with `-j 2`), commit 5e3fa83 | core extracted |
@@ -349,6 +350,32 @@ below the crest. VCC is then back at 89.0% of its settled value 30 us after
 the drive returns, still climbing, and a dip of this kind leaves VCC below
 the specified range for longer than 30 us. dip_recovery stands open in
 `signoff/pending`.
+
+The same bench was run across the rest of the VCC range (D1 to D3). The
+table gives VCC at the end of each case over its settled value and the
+highest voltage across a core device over both records.
+
+| corner, VCC | drive | ramp: VCC at the end | dip: lowest VCC | dip: VCC at the end | device voltage |
+|---|---|---|---|---|---|
+| tt, 1.4 V | 1.728 V | 99.5% | 1.221 V | 100.0% | 1.625 V |
+| tt, 1.6 V | 1.922 V | 100.0% | 1.344 V | 100.0% | 1.789 V |
+| tt, 1.8 V | 2.160 V | 100.0% | 1.498 V | 100.0% | 1.978 V |
+| ss_cold, 1.4 V | 1.703 V | 100.0% | 1.204 V | 100.0% | 1.631 V |
+| ss_cold, 1.6 V | 1.939 V | 100.0% | 1.370 V | 100.0% | 1.813 V |
+| ss_cold, 1.8 V | 2.158 V | 100.0% | 1.506 V | 100.0% | 1.991 V |
+| ff_hot, 1.0 V | 1.201 V | 100.0% | 0.779 V | 100.0% | 1.237 V |
+| ff_hot, 1.2 V | 1.453 V | 100.0% | 1.021 V | 100.0% | 1.404 V |
+| ff_hot, 1.4 V | 1.712 V | 100.0% | 1.203 V | 100.0% | 1.575 V |
+| ff_hot, 1.6 V | 1.947 V | 100.0% | 1.355 V | 100.0% | 1.765 V |
+| ff_hot, 1.8 V | 2.169 V | 100.0% | 1.502 V | 100.0% | 1.948 V |
+
+Every case recovers within 4 us of the end of the ramp or the dip. At
+1.8 V on tt and ss_cold a core device sees 1.98 and 1.99 V, over its
+1.95 V rating, as in the VCC sweep of the settled state (sweep_tt and
+sweep_ss_cold in `signoff/pending`). Three mismatch samples at ss_cold with
+VCC at 1.0 V (X2) gave two results, a ramp back at 100.0% and a dip at
+90.8% and 90.7%, and the drive search of the third did not settle in six
+transients because its first transient fell to the passive branch.
 
 ## 7. Crossings
 
@@ -677,7 +704,8 @@ SIGNOFF OPEN with every failing item in `signoff/pending`, and its figures
 equal those of S1 and S2. The run is over the 30 minutes that CI aims at,
 which stands as ci_time in `signoff/pending`. Its rectify figures repeat
 work: the own rows at tt and the locked rows at VCC 1.2 V run the same
-search twice, and so does the model bench.
+search twice, and so does the model bench. The drive_change rows came
+after that run, and each of their four points took about 12 minutes in S1.
 
 ### 10.2 Benches
 
@@ -736,10 +764,14 @@ The following stand in `signoff/pending`, each with its reason:
 - dip_recovery at ss_cold with VCC settled at 1.0 V: 30 us after a 15% dip
   of the drive for 8 us, VCC is back at only 89.0% of its settled value and
   still climbing (section 6.4).
+- drive_change_mismatch: one of three mismatch samples of the drive ramp
+  and dip at ss_cold gave no figure, because its drive search did not
+  settle (section 6.4).
 - The VCC sweep's missed points at each corner (sweep_tt, sweep_ss_cold,
   sweep_ff_hot): a second gate pulse from 1.5 or 1.6 V up, with up to 12%
   reverse charge at ff_hot and 1.6 V, 1.958 and 1.979 V across a device at
-  tt and ss_cold with VCC at 1.8 V, crests of 0.15 to 0.20 V from 1.6 V up,
+  tt and ss_cold with VCC at 1.8 V (1.978 and 1.991 V in the drive ramp and
+  dip of section 6.4), crests of 0.15 to 0.20 V from 1.6 V up,
   and control current over 15 uA from 1.3 to 1.5 V up (findings D1, D2,
   R24).
 - The parts of the comparator revision that were not built: a bias that

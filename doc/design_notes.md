@@ -405,20 +405,22 @@ The drive that settles 1.0 V, ramped from rest over 60 us, left VCC at
 8 us left it at 0.29 to 0.46 V (`signoff sim signoff/lapzrect.toml
 drive_change --corner ss_cold` and `--corner tt` on commit 7e8bc3d,
 extracted core). With VCC below a pfet threshold, node A of each comparator
-sits near 0 V and the first stage trips only near the crest. VDDC stood at
-0.80 V, where the 2 um crest pfets of the cold block, gated by VCC, supplied
-just the 1.36 uA that the core drew from it. At that supply the pfets at the
-turn-on edge of the comparator output and the driver pass under 0.5 uA (ss,
-0 C), so each gate closed about 90 ns after the trip, when its AC node was
-already below VCC. A stepped start escapes because its first crests lift
+sits near 0 V and the first stage trips only near the crest. The same ramp
+at ss_cold, run as a plain deck with 0 V probes in the cold block, showed
+VDDC at 0.80 V, where the 2 um crest pfets of the cold block, gated by VCC,
+supplied just the 1.36 uA that the core drew from it. At that supply a
+3/0.18 pfet passes 0.40 uA (DC sweep at ss, 0 C), so the turn-on edge of
+the comparator output and the driver is slow, and each gate closed about
+90 ns after the trip, when its AC node was already below VCC. A stepped start escapes because its first crests lift
 VDDC to the crest while VCC is near 0.
 
 Each crest pfet is now 64 um wide and in series with a pfet gated by the
 opposite AC node. That node is high for most of the half cycle, so VDDC is
 not drained back into its own AC node, and the wide pfet keeps charging it
-while the crest stands only about a threshold over VCC. VDDC then stays above
-0.9 V at ss_cold while VCC passes 0.5 to 0.9 V. Under drive the crest stands
+while the crest stands only about a threshold over VCC. In the ramp of
+`drive_change` at ss_cold in the sign-off of commit 02213f4 VDDC stays above
+0.90 V while VCC passes 0.5 to 0.9 V. Under drive the crest stands
 less than a threshold over VCC and the pair is off. A pfet gated by the
 opposite node alone also freed the plateau, but it drained VDDC into the
-falling AC node in every half cycle and cost 30 points of PCE at ff_hot and
-1.8 V.
+falling AC node in every half cycle, and `signoff sim ... rectify --corner
+ff_hot` with that change read 45.2% PCE at 1.8 V.
