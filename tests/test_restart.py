@@ -112,7 +112,7 @@ def test_passive_end_follows_the_settled_value(tmp_path):
 
 
 def test_end_share_against_the_settled_value(tmp_path):
-    # a 0.9 V end is 75% of 1.2 V and 90% of 1.0 V, a factor of 2 off either way
+    # a 0.9 V end is 75% of 1.2 V and 90% of 1.0 V; an inverted ratio reads 133% and 111%
     case = StartCase(corners=((0, 0.0), (20, 0.9)))
     assert figures_of(case, tmp_path, settled=1.2)["end_share_pct"] == pytest.approx(75.0, abs=0.02)
     assert figures_of(case, tmp_path, settled=1.0)["end_share_pct"] == pytest.approx(90.0, abs=0.02)

@@ -44,43 +44,44 @@ The table lists the rows of the specification and the project's own rows.
 Every figure comes from `signoff run signoff/lapzrect.toml` on commit
 02213f4, run in the work tree on 8 cores by `make check` (run S1 of the
 datasheet), but the coldstart rows, which come from run C1 with the bench
-of the present commit. The core is extracted there, and signoff labels
-the transistor rows "schematic" because the cold path and the store have no
-layout. Where a row has three figures they are given in the order tt,
+of the present commit (`signoff sim signoff/lapzrect.toml coldstart --corner
+C` at each corner). The run column names the run. The core is extracted in
+both, and signoff labels the transistor rows "schematic" because the cold
+path and the store have no layout. Where a row has three figures they are given in the order tt,
 ss_cold, ff_hot. Rows marked open stand in `signoff/pending` with their
 reason.
 
-| row | bench, corner | limit | figure | view | status |
-|---|---|---|---|---|---|
-| pce_typical | rectify, tt, VCC 1.2 V | at least 65% | 80.4% | core extracted | met |
-| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.4 / 80.8 / 78.8% | core extracted | met |
-| pce_mismatch | rectify, tt, VCC 1.2 V, worst of 30 samples | at least 60% | 80.2% (sample 20) | core extracted | met |
-| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 1.15% | core extracted | met |
-| turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 3.56 ns | core extracted | met |
-| idle_current | idle, tt, worst of three silences | at most 5 nA | 0.13 nA | core extracted | met |
-| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.6 uA | core extracted | met |
-| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 4.4 / 6.3 / 3.3 us | core extracted | met |
-| model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.08 pp | model | met |
-| pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.4% | core extracted | met |
-| model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.4 / 75.9 / 75.6% | model | met |
-| model_cold_start (own) | model, every corner, drive for 1.2 V | at most 500 us | 5.92 / 10.3 / 4.04 us | model | met |
-| vmax_device (own) | rectify, own VCC | at most 1.95 V | 1.43 / 1.32 / 1.91 V | core extracted | met |
-| gate_pulses (own) | rectify, own VCC | exactly 1 | 1 | core extracted | met |
-| pce_own_vcc (own) | rectify, own VCC | at least 65% | 80.4 / 75.8 / 74.7% | core extracted | met |
-| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.69 / 1.15 / 0.77% | core extracted | met |
-| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -8.5 / 3.6 / -17.0 ns | core extracted | met |
-| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.24 / 0.17 V | core extracted | met |
-| well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.61 / 0.53 V | core extracted | open |
-| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.13 / 0.07 / 18.8 nA | core extracted | met |
-| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | at most 5 nA | 0.52 / 0.27 nA | core extracted | met |
-| idle_typical_budget (own) | idle, tt, VCC 1.2 V | at most 2.5 nA | 0.13 nA | core extracted | met |
-| crest (own) | rectify, ff_hot, VCC 1.8 V | at most 0.12 V | 0.117 V | core extracted | met |
-| ctrl_current_typical (own) | rectify, tt, VCC 1.2 V | at most 8 uA | 10.6 uA | core extracted | open |
-| ctrl_current_own_vcc (own) | rectify, ss_cold and ff_hot, own VCC | at most 15 uA | 7.4 / 28.4 uA | core extracted | open |
-| ramp_recovery (own) | drive_change, ss_cold and tt, drive for 1.0 V ramped over 60 us | at least 95% of settled VCC | 100.0 / 100.0% | core extracted | met |
-| dip_recovery (own) | drive_change, ss_cold and tt, VCC 1.0 and 1.2 V, drive 15% low for 8 us | at least 95% of settled VCC | 89.0% (ss_cold, 1.0 V), 100.0% at the other three | core extracted | open |
-| cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / -3.8 / -6.3 ns | schematic cells | met |
-| cmp_trip_offset (own) | cmp, own VCC | -15 to 15 mV | 8.1 / 7.1 / 3.4 mV | schematic cells | met |
+| row | bench, corner | limit | figure | view | status | run |
+|---|---|---|---|---|---|---|
+| pce_typical | rectify, tt, VCC 1.2 V | at least 65% | 80.4% | core extracted | met | S1 |
+| pce | rectify, every corner, VCC 1.2 V | at least 65% | 80.4 / 80.8 / 78.8% | core extracted | met | S1 |
+| pce_mismatch | rectify, tt, VCC 1.2 V, worst of 30 samples | at least 60% | 80.2% (sample 20) | core extracted | met | S1 |
+| reverse_charge | rectify, ss_cold, VCC 1.0 V | at most 5% | 1.15% | core extracted | met | S1 |
+| turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 3.56 ns | core extracted | met | S1 |
+| idle_current | idle, tt, worst of three silences | at most 5 nA | 0.13 nA | core extracted | met | S1 |
+| active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.6 uA | core extracted | met | S1 |
+| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 4.4 / 6.3 / 3.3 us | core extracted | met | C1 |
+| model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.08 pp | model | met | S1 |
+| pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.4% | core extracted | met | S1 |
+| model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.4 / 75.9 / 75.6% | model | met | S1 |
+| model_cold_start (own) | model, every corner, drive for 1.2 V | at most 500 us | 5.92 / 10.3 / 4.04 us | model | met | S1 |
+| vmax_device (own) | rectify, own VCC | at most 1.95 V | 1.43 / 1.32 / 1.91 V | core extracted | met | S1 |
+| gate_pulses (own) | rectify, own VCC | exactly 1 | 1 | core extracted | met | S1 |
+| pce_own_vcc (own) | rectify, own VCC | at least 65% | 80.4 / 75.8 / 74.7% | core extracted | met | S1 |
+| reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.69 / 1.15 / 0.77% | core extracted | met | S1 |
+| turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -8.5 / 3.6 / -17.0 ns | core extracted | met | S1 |
+| well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.24 / 0.17 V | core extracted | met | S1 |
+| well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.61 / 0.53 V | core extracted | open | C1 |
+| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.13 / 0.07 / 18.8 nA | core extracted | met | S1 |
+| idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | at most 5 nA | 0.52 / 0.27 nA | core extracted | met | S1 |
+| idle_typical_budget (own) | idle, tt, VCC 1.2 V | at most 2.5 nA | 0.13 nA | core extracted | met | S1 |
+| crest (own) | rectify, ff_hot, VCC 1.8 V | at most 0.12 V | 0.117 V | core extracted | met | S1 |
+| ctrl_current_typical (own) | rectify, tt, VCC 1.2 V | at most 8 uA | 10.6 uA | core extracted | open | S1 |
+| ctrl_current_own_vcc (own) | rectify, ss_cold and ff_hot, own VCC | at most 15 uA | 7.4 / 28.4 uA | core extracted | open | S1 |
+| ramp_recovery (own) | drive_change, ss_cold and tt, drive for 1.0 V ramped over 60 us | at least 95% of settled VCC | 100.0% at both | core extracted | met | S1 |
+| dip_recovery (own) | drive_change, ss_cold and tt, VCC 1.0 and 1.2 V, drive 15% low for 8 us | at least 95% of settled VCC | 89.0% (ss_cold, 1.0 V), 100.0% at the other three | core extracted | open | S1 |
+| cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / -3.8 / -6.3 ns | schematic cells | met | S1 |
+| cmp_trip_offset (own) | cmp, own VCC | -15 to 15 mV | 8.1 / 7.1 / 3.4 mV | schematic cells | met | S1 |
 
 The VCC sweep of the extracted core (`doc/sweep.md`, `make sweep`, commit
 5e3fa83, before the held rail's crest pfets were widened) meets every limit
@@ -91,9 +92,10 @@ ss_cold and 1.5 to 1.6 V at ff_hot. Those points stand in
 extracted core (`doc/mismatch.md`, `make mismatch`, same commit) give at
 worst 3.19% reverse charge and 6.61 ns of turn-off delay. The drive ramp
 and dip of `drive_change` recover within 4 us from 1.4 to 1.8 V at tt and
-ss_cold and from 1.0 to 1.8 V at ff_hot (section 6.4 of `doc/datasheet.md`),
-while a 15% dip at ss_cold with VCC at 1.0 V leaves VCC at 89.0% of its
-settled value 30 us after the drive returns.
+ss_cold and from 1.0 to 1.8 V at ff_hot (runs D1 to D3 of the datasheet,
+section 6.4, extracted core), while a 15% dip at ss_cold with VCC at 1.0 V
+leaves VCC at 89.0% of its settled value 30 us after the drive returns (S1,
+extracted core).
 
 Each figure's conditions and run, the start-up and silence figures, the
 crossings, the layout, the model and the open items are in

@@ -424,3 +424,25 @@ less than a threshold over VCC and the pair is off. A pfet gated by the
 opposite node alone also freed the plateau, but it drained VDDC into the
 falling AC node in every half cycle, and `signoff sim ... rectify --corner
 ff_hot` with that change read 45.2% PCE at 1.8 V.
+
+The 15% dip at ss_cold with VCC settled at 1.0 V still misses its row
+(89.0% 30 us after the drive returns, `drive_change` in the same sign-off).
+During the dip the crest falls below VCC, the comparators lose their bias,
+and the crest pfets recharge VDDC only once VCC has fallen near 0.45 V, a
+threshold below the crest. Crest pfets of L 0.15 um (64 and 128 um) lowered
+that threshold but lost the active branch in the drive search at ss_cold,
+and 32 um blockers gated by the opposite AC node in series with the switch
+replicas reached 93.5% (`signoff sim signoff/lapzrect.toml drive_change
+--corner ss_cold --at vdd=1.0` with each change). No fix is built.
+
+## 27. Plateau search that restarted the held rail
+
+With the held rail at the crest, the coldstart bench's passive-plateau
+search at ss_cold did not settle in six transients, and the bench gave no
+cold-start figure in the sign-off of commit 02213f4. VDDC is a top-level
+node of the placed rectifier, which the list of carried inner nodes leaves
+out, so each transient restarted it at its operating point. It recharged
+from the plate and lifted VCC by 1 to 2% in every transient. The plateau
+search now carries VDDC and allows eight transients, and at ss_cold it
+settles at 0.326 V in the sixth (`signoff sim signoff/lapzrect.toml
+coldstart --corner ss_cold`).
