@@ -419,6 +419,12 @@ covers it.
      - serious
      - Wider crest pfets, blocked by the opposite AC node (design note 26).
      - ramp_recovery, dip_recovery.
+   * - R38
+     - ss, 70 C, 1.0 V was stated met from a run with the earlier
+       comparator; the shipped one exceeds 5 % reverse charge there.
+     - minor
+     - Both records name the earlier comparator.
+     - None; the specification binds it at 0 C only.
 
 8. Findings on the revision after the extracted core
 ====================================================

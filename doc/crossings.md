@@ -18,7 +18,7 @@ drive, and each was run once outside CI.
 Every figure on this page except those of section 9 comes from the
 schematic (the cells of ip/ with junction areas and estimated wire loads),
 in the run that the table names. Section 9 is on the extracted core.
-The runs used the present cells. A 2x output sink in the comparator was
+Sections 3 to 9 ran with the earlier comparator. A 2x output sink in the comparator was
 tried afterwards (design note 14) and showed up to 4 gate pulses per half
 cycle in the settled 1.8 V state at ff_hot, and it was taken out again. `make crossings` repeats every run on the cells
 as they stand. Its configuration is `bench/crossings.toml`, which stays
@@ -124,7 +124,8 @@ records (the start from rest and the passive plateau) a p+ node rises
 0.6 V bound, which the sign-off configuration applies at tt and ff_hot
 only. At ss_hot the comparator block trips 2.8 mV below VCC, inside the
 project's own 15 mV, and in the rectifier the gate rises 4.9 ns after S
-falls through VCC, with 1.6% reverse charge.
+falls through VCC, with 1.6% reverse charge. With the shipped comparator,
+reverse charge there exceeds 5% (the specification binds it at 0 C only).
 
 ## 4. Passives against transistors
 

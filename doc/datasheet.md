@@ -393,7 +393,7 @@ results.
 
 | crossing | view | result |
 |---|---|---|
-| ss at 70 C, VCC 1.0 V | schematic | every specification row met, well forward bias 0.654 V in the cold start (own bound missed) |
+| ss at 70 C, VCC 1.0 V | schematic, earlier comparator | every specification row met, well forward bias 0.654 V in the cold start (own bound missed); with the shipped comparator, reverse charge there exceeds 5% (the specification binds it at 0 C only) |
 | ff at 0 C, VCC 1.0 V | schematic | every specification row met, well forward bias 0.698 V in the cold start (own bound missed) |
 | ff at 70 C, VCC 1.8 V, passives high | schematic | every specification row met, device voltage 1.939 V |
 | ss at 0 C, VCC 1.0 V, passives low | schematic | every specification row met, comparator trip 5.9 mV below VCC |
