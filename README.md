@@ -126,7 +126,7 @@ make corners    # the datasheet's corner plot from the last full signoff run
 ```
 
 `make check` is the test command that `.ci/run` calls, and it prints
-`signoff/pending` at the end. `.ci/run` on a clean clone of commit 3849884
-with an empty HOME passed in 2548 s on 8 cores, over the 30 minutes that CI
+`signoff/pending` at the end. `.ci/run` on a clean clone of commit ffb4ef0
+with an empty HOME passed in 3489 s on 8 cores, over the 30 minutes that CI
 aims at (section 10.1 of `doc/datasheet.md`). lapzrect contains no logic, so there is no
 OpenROAD flow and no logic testbench.

@@ -695,17 +695,17 @@ cell and fails cmp_turnoff_delay at every corner (27.7, 12.7 and 62.7 ns at
 tt, ss_cold and ff_hot in a comparator-bench run of the patched cell made
 before the keeper change of design note 25).
 
-`.ci/run` ran whole on a clean clone of commit 3849884 with an empty HOME
-and ../shared beside it, and passed in 2548 s on 8 cores: 143 s of
-measurement tests (342 passed), then 1704 s for the rows of
-`signoff/lapzrect.toml` and 690 s for its faults check, with
-`signoff/lapzrect_core.toml` (368 s) beside them. Both configurations ended
-SIGNOFF OPEN with every failing item in `signoff/pending`, and its figures
-equal those of S1 and S2. The run is over the 30 minutes that CI aims at,
-which stands as ci_time in `signoff/pending`. Its rectify figures repeat
-work: the own rows at tt and the locked rows at VCC 1.2 V run the same
-search twice, and so does the model bench. The drive_change rows came
-after that run, and each of their four points took about 12 minutes in S1.
+`.ci/run` ran whole on a clean clone of commit ffb4ef0 with an empty HOME
+and ../shared beside it, and passed in 3489 s on 8 cores: 113 s of
+measurement tests (343 passed), then 2807 s for the rows of
+`signoff/lapzrect.toml`, the drive_change rows among them, and 548 s for
+its faults check, with the rows of `signoff/lapzrect_core.toml` (264 s)
+beside them. Both configurations ended SIGNOFF OPEN with every failing
+item in `signoff/pending`, and its figures equal those of S1, S2 and C1
+(area 7329.9 um2). The run is over the 30 minutes that CI aims at, which
+stands as ci_time in `signoff/pending`. Its rectify figures repeat work:
+the own rows at tt and the locked rows at VCC 1.2 V run the same search
+twice, and so does the model bench.
 
 ### 10.2 Benches
 
@@ -780,5 +780,5 @@ The following stand in `signoff/pending`, each with its reason:
   cmp_lead_voltage, cmp_output_gate_load).
 - crossing_en_fall_1v8 and crossing_well_forward (section 7), run with the
   earlier comparator.
-- ci_time: the clean-clone CI run took 2548 s, over the 30-minute aim
+- ci_time: the clean-clone CI run took 3489 s, over the 30-minute aim
   (section 10.1).
