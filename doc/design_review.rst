@@ -592,3 +592,59 @@ arrived. The others stand as open items.
        samples at ss_cold turns off 6.61 ns late (3.19 %), 3.2 ns after the
        nominal 3.42 ns, within the 5 % limit. The pair is not resized.
      - doc/mismatch.md.
+
+11. Findings on the EN reader read against VCC
+==============================================
+
+One fresh reviewer read only the specification and the plan of the EN
+reader that compares EN with VCC through two matched pfets on the clamped
+rail VM. It built the reader from the plan's table in decks of its own,
+with VCC and VDDC as sources and without the rectifier, swept the five
+process corners at 0, 27 and 70 C, and stopped at four findings. An
+earlier plan for the same fault, an inverter supplied from VM, had its own
+fresh review, whose two findings recur here as E1 and E3. That plan was not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With EN low under the drive that settles 1.8 V at ff, 70 C, VDDC
+       stands at 2.03 V, and the feed, the second-stage pull-up, the ENB
+       inverter, the NAND pfet and XMEN see 2.03 V against the 1.95 V
+       rating.
+     - serious
+     - Not fixed. The reader adds devices to a stress that the EN-low
+       state already puts on the core.
+     - crossing_en_fall_1v8 on the pending list.
+   * - E2
+     - With VDDC within 0.05 to 0.4 V of VCC the mirror carries only
+       leakage, and ENR took 0.5 to 1.8 ms to fall after EN returned to
+       VCC, so a short EN-low pulse let VCC sag to near the passive
+       plateau before the switches ran again.
+     - serious
+     - Fixed. XMEL, an nfet gated by EN, pulls ENR down beside the mirror
+       and is off while EN is low.
+     - The EN cycle crossing at tt (datasheet, section 6.3).
+   * - E3
+     - EN at 0 V reads as enabled while VCC is below 0.08 to 0.21 V (VDDC
+       0.8 to 1.2 V) and 0.22 to 0.36 V (VDDC 2.0 V), because a reader
+       referred to VCC cannot tell EN low from VCC near 0 V.
+     - minor
+     - Not fixed. The datasheet states the VCC above which EN low holds
+       the rectifier passive. The EN-low plateaus of the coldstart bench
+       lie above it.
+     - coldstart (passive plateau with EN low) at every corner.
+   * - E4
+     - At sf, 70 C with VCC at 0 V and VDDC at 0.45 to 0.50 V the
+       off-current of XMEJ2 beats the long pull-up XMEJ3, and ENH and ENB
+       sit at mid levels.
+     - minor
+     - Not fixed. It clears once VDDC passes 0.55 V, early in a cold start.
+     - coldstart at every corner.

@@ -91,15 +91,35 @@ XMKB   KN   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.1
 * ----------------------------------------------------------------------------
 * EN in the VDDC domain
 * ----------------------------------------------------------------------------
-* EN is tied to VCC, which sits up to 0.7 V below VDDC during a start. The
-* first inverter is ratioed about 3000:1 so that EN at 0.4 V still reads
-* high, and its pull-up is off once VDDC settles at VCC.
+* EN is tied to VCC, and with EN low VDDC charges to near the AC crest, up to
+* 0.9 V above VCC at ss_cold. EN is therefore read against VCC itself. Two
+* matched pfets from VM, one gated by EN and one by VCC, are compared by a
+* 1:10 mirror, so that EN reads high while it is within about 0.08 V of VCC
+* and low once it is about 0.1 V below, at every corner and VDDC.
 
-XMEI3  EP   EN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMEI1  ENB  EN   EP   VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMEI2  ENB  EN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58
-XMEJ1  ENH  ENB  VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XMEJ2  ENH  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* feed of VM, full on with EN low and weak with EN at VCC
+XMVF   VM   EN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* diode from VM to VCC, four times the reference pfet, so that the
+* reference current follows the feed and not the pfet threshold
+XMVC   VCC  VCC  VM   VM   sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* matched pair in the VM well, 4 um2 each for matching
+XMER1  ENR  EN   VM   VM   sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMER2  ER   VCC  VM   VM   sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 1:10 mirror, short so that ER and ENR settle within a few microseconds
+XMER3  ER   ER   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMEI2  ENR  ER   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10   l=0.3  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* EN-gated pull-down, so that ENR falls at once when VDDC is near VCC
+* and the mirror carries only leakage
+XMEL   ENR  EN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* ENR high is VM, below VDDC, so the pull-up is weakened by a long device
+* with its gate on VSS. ENR drives only short gates, because an l = 8 um
+* gate on ENR coupled the ripple of VDDC into it and pumped it high.
+XMEJ3  EJ   VSS  VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMEJ1  ENH  ENR  EJ   VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMEJ2  ENH  ENR  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* full swing for the bias cut, whose source H can sit at VDDC
+XMEK1  ENB  ENH  VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMEK2  ENB  ENH  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Output gate with EN

@@ -332,16 +332,15 @@ proc column {d wn ln wp lp y_n y_p} {
 
 proc comparator {sense in_join y0} {
     set y1    [expr {$y0 + 4.5}]
-    set y2    [expr {$y0 + 15.0}]
     set y3    [expr {$y0 + 20.6}]
     set y4    [expr {$y0 + 28.3}]
     set y5    [expr {$y0 + 35.5}]
     set y_res [expr {$y0 + 53.5}]
 
-    # met3 tracks over the EN rows
-    set t_enb [expr {$y0 + 8.05}]
+    # EN track on met3, feet of the ENH and ENB spines
     set t_en  [expr {$y0 + 11.05}]
-    set t_enh [expr {$y0 + 11.8}]
+    set t_enh [expr {$y0 + 14.2}]
+    set t_enb [expr {$y0 + 14.6}]
 
     # lines over the sinks, B on met2, BL and HX on met3
     set u_bl  [expr {$y0 + 21.2}]
@@ -367,87 +366,229 @@ proc comparator {sense in_join y0} {
     # ------------------------------------------------------------------
     # EN in the VDDC domain
     # ------------------------------------------------------------------
+    # Rows from the bottom: XMEJ3 under XMVF in one VDDC well, the 1:10
+    # mirror, and the VM well with XMER2, XMER1 and XMVC. The ENH and ENB
+    # inverters stand as two columns at the foot of the spines, in a VDDC
+    # well of their own. VCC comes down the centre line on met3 and runs
+    # along the top of the VM well, and EN runs on its track below it.
 
-    # ENH inverter, XMEJ2 under XMEJ1
-    set d_inv 21.0
-    put [fet nfet 0.42 0.15 1 viagb 100] $d_inv $y1
-    put [fet pfet 0.42 0.18 1 viagt 100] $d_inv $y2
-    pads nfet $d_inv $y1 0.42
-    pads pfet $d_inv $y2 0.42
-    set sn [strip 0.15 1 1]
-    set sp [strip 0.18 1 1]
-    strip_via [expr {$d_inv + $sp}] [expr {$y2 - 0.13}] [expr {$y2 + 0.13}]
-    vline metal2 [expr {$d_inv + $sp}] $y2 $vddc_b
-    ring_via $d_inv [expr {$y2 + 1.04}] 0.6
-    vline metal2 $d_inv [expr {$y2 + 1.04}] $vddc_b 0.66
-    ring_via $d_inv [expr {$y1 - 0.995}] 0.6
-    vline metal2 $d_inv $vss_a [expr {$y1 - 0.995}] 0.66
-    strip_via [expr {$d_inv + $sn}] [expr {$y1 - 0.13}] [expr {$y1 + 0.13}]
-    vline metal2 [expr {$d_inv + $sn}] $vss_a $y1
+    # XMEJ3 under XMVF, sources on their rings
+    set d_up   31.5
+    set outer  [expr {$d_up + [strip 8 1 1]}]
+    set inner  [expr {$d_up - [strip 8 1 1]}]
+    set ring_r [expr {$outer + 0.57}]
+    set ring_l [expr {$inner - 0.57}]
+    set y_ej3  $y1
+    set y_vf   [expr {$y1 + 2.61}]
+    put [fet pfet 0.42 8 1 viagl 100 viagr 100] $d_up $y_ej3
+    put [fet pfet 0.42 8 1 viagr 100] $d_up $y_vf
+    drect nwell [expr {$d_up - 4.98}] [expr {$y_ej3 - 1.305}] [expr {$d_up + 4.98}] [expr {$y_vf + 1.305}]
+    hline metal1 $y_ej3 $ring_l $inner 0.23
+    hline metal1 $y_vf  $outer $ring_r 0.23
+    foreach y [list $y_ej3 $y_vf] {
+        ring_via $ring_r $y 0.8 y
+        stack $ring_r $y 2 3
+    }
 
-    set pad_n [expr {$y1 + 0.485}]
-    set pad_p [expr {$y2 - 0.53}]
-    set inv_gate [expr {$d_inv + 1.0}]
-    hline metal1 $pad_n [expr {$d_inv - 0.145}] [expr {$inv_gate + 0.15}] 0.23
-    hline metal1 $pad_p [expr {$d_inv - 0.145}] [expr {$inv_gate + 0.15}] 0.23
-    vline metal1 $inv_gate [expr {$pad_n - 0.115}] [expr {$pad_p + 0.115}] 0.3
-    stack $inv_gate $t_enb 1 3
+    # XMEJ3 gate on VSS
+    set y_vss_gate [expr {$y_ej3 - 0.53}]
+    stack 34.0 $y_vss_gate 1 2
+    vline metal2 34.0 $vss_a $y_vss_gate
 
-    strip_via [expr {$d_inv - $sn}] [expr {$y1 - 0.13}] [expr {$y1 + 0.13}]
-    strip_via [expr {$d_inv - $sp}] [expr {$y2 - 0.13}] [expr {$y2 + 0.13}]
-    vline metal2 [expr {$d_inv - $sn}] $y1 $y2 0.3
-    stack [expr {$d_inv - $sn}] $t_enh 2 3 y
+    # EN onto XMVF
+    set en_drop [expr {$d_up - 3.0}]
+    stack $en_drop [expr {$y_vf + 0.53}] 1 3
+    vline metal3 $en_drop [expr {$y_vf + 0.53}] $t_en 0.4
 
-    # XMEI2, four fingers of 3 um, sources below the centre and drains above
-    set d_down 16.0
-    set w_down 3.0
-    set pulldown [fet nfet $w_down 0.15 4 viagb 100]
-    put $pulldown $d_down $y1
-    set down_join [expr {$d_down + [strip 0.15 4 4] + 0.57}]
-    gate_straps nfet $d_down $y1 $w_down 0.15 4 $down_join
-    strip_vias $d_down 0.15 4 0 [expr {$y1 - $w_down / 2.0 + 0.2}] [expr {$y1 - 0.3}]
-    strip_vias $d_down 0.15 4 1 [expr {$y1 + 0.3}] [expr {$y1 + $w_down / 2.0 - 0.2}]
-    ring_via $d_down [expr {$y1 - $w_down / 2.0 - 0.785}] 0.6
-    drect metal2 [expr {$d_down - 1.1}] [expr {$vss_a - 0.4}] [expr {$d_down + 1.1}] [expr {$y1 - 0.2}]
-    drect metal2 [expr {$d_down - 0.61}] [expr {$y1 + 0.2}] [expr {$d_down + 0.61}] [expr {$y1 + $w_down / 2.0 - 0.1}]
-    vline metal2 $d_down [expr {$y1 + 0.2}] $t_enb
-    stack $d_down $t_enb 2 3 y
-    vline metal1 $down_join $y1 $t_en 0.3
-    stack $down_join $t_en 1 3
+    # mirror, XMER3 between the halves of XMEI2, their rings shared
+    set y_mirror [expr {$y0 + 10.6}]
+    set d_mirror 19.52
+    set d_half   [expr {[strip 0.3 5 5] + [strip 0.3 1 1] + 2 * 0.57}]
+    set halves   [list [expr {$d_mirror - $d_half}] [expr {$d_mirror + $d_half}]]
+    set half     [fet nfet 1 0.3 5 viagb 100]
+    foreach d $halves {put $half $d $y_mirror}
+    put [fet nfet 1 0.3 1 viagb 100] $d_mirror $y_mirror
 
-    # EN pull-up, XMEI1 below XMEI3 in one well, rings tied on their outer
-    # sides. EP joins the outer strips on met2, because the gate pads of an
-    # l = 8 um device end 0.05 um from its strips.
-    set d_up 31.5
-    set outer [expr {$d_up + [strip 8 1 1]}]
-    set inner [expr {$d_up - [strip 8 1 1]}]
-    set up_ring [expr {$outer + 0.57}]
-    set up_gate [expr {$d_up - 3.0}]
-    set y_ei1 $y1
-    set y_ei3 [expr {$y1 + 2.61}]
-    set pullup [fet pfet 0.42 8 1 viagr 100]
-    put $pullup $d_up $y_ei1
-    put $pullup $d_up $y_ei3
-    drect nwell [expr {$d_up - 4.98}] [expr {$y_ei1 - 1.305}] [expr {$d_up + 4.98}] [expr {$y_ei3 + 1.305}]
+    set vss_strips [list [expr {$d_mirror + [strip 0.3 1 0]}]]
+    set enr_strips {}
+    foreach d $halves first {0 1} {
+        for {set i 0} {$i <= 5} {incr i} {
+            set strip [expr {$d + [strip 0.3 5 $i]}]
+            if {($i + $first) % 2 == 0} {lappend vss_strips $strip} else {lappend enr_strips $strip}
+        }
+    }
+    set vss_strips [lsort -real $vss_strips]
+    set enr_strips [lsort -real $enr_strips]
 
-    vline metal1 $up_gate [expr {$y_ei1 + 0.415}] $t_en 0.3
-    stack $up_gate $t_en 1 3
-    foreach y [list $y_ei1 $y_ei3] {strip_via $outer [expr {$y - 0.13}] [expr {$y + 0.13}]}
-    vline metal2 $outer $y_ei1 $y_ei3
-    stack $inner $y_ei1 1 3 y
-    vline metal3 $inner $y_ei1 $t_enb 0.4
-    strip_via $inner [expr {$y_ei3 - 0.13}] [expr {$y_ei3 + 0.13}]
-    vline metal2 $inner $y_ei3 $vddc_b
-    drect metal1 [expr {$up_ring - 0.115}] $y_ei1 [expr {$up_ring + 0.115}] $y_ei3
-    ring_via $up_ring $y_ei3 0.8 y
-    vline metal2 $up_ring $y_ei3 $vddc_b
+    # VSS down, ENR up
+    set y_vss_mirror [expr {$y_mirror - 1.285}]
+    set y_enr        [expr {$y_mirror + 1.3}]
+    foreach d $vss_strips {
+        strip_via $d [expr {$y_mirror - 0.4}] [expr {$y_mirror - 0.14}]
+        vline metal2 $d $y_vss_mirror $y_mirror
+    }
+    foreach d $enr_strips {
+        strip_via $d [expr {$y_mirror + 0.14}] [expr {$y_mirror + 0.4}]
+        vline metal2 $d $y_mirror $y_enr
+    }
+    # One via row spans all three rings, because each cell's ring metal
+    # stops 0.025 um short of a shared side and leaves a notch.
+    ring_via $d_mirror $y_vss_mirror 9.0
+    hline metal2 $y_vss_mirror [lindex $vss_strips 0] [lindex $vss_strips end] 0.3
+    vline metal2 17.0 $vss_a $y_vss_mirror 1.0
 
-    # tracks and spine
-    hline metal3 $t_enb $d_down $c_enb
-    hline metal3 $t_en  0 $up_gate
-    hline metal3 $t_enh [expr {$d_inv - $sn}] $c_enh
+    # ER gate straps
+    set first_pad [expr {[lindex $halves 0] + [finger 0.3 5 0] - [pad_half 0.3]}]
+    set last_pad  [expr {[lindex $halves 1] + [finger 0.3 5 4] + [pad_half 0.3]}]
+    set y_strap   [expr {$y_mirror + 0.775}]
+    foreach y [list $y_strap [expr {$y_mirror - 0.775}]] {hline metal1 $y $first_pad $last_pad 0.23}
+
+    # XMEL below the mirror, ENR up on met4 over the EN track
+    set d_leak  15.1
+    set y_leak  [expr {$y0 + 6.8}]
+    set leak_s  [expr {$d_leak + [strip 0.5 1 0]}]
+    set leak_d  [expr {$d_leak + [strip 0.5 1 1]}]
+    put [fet nfet 1 0.5 1 viagt 100] $d_leak $y_leak
+    pads nfet $d_leak $y_leak 1
+    stack $d_leak [expr {$y_leak + 0.81}] 1 3
+    vline metal3 $d_leak [expr {$y_leak + 0.81}] $t_en 0.4
+    ring_via $d_leak [expr {$y_leak - 1.285}] 0.6
+    strip_via $leak_s [expr {$y_leak - 0.3}] [expr {$y_leak + 0.3}]
+    vline metal2 $leak_s $vss_a $y_leak
+    strip_via $leak_d [expr {$y_leak - 0.13}] [expr {$y_leak + 0.3}]
+    stack $leak_d [expr {$y_leak - 0.3}] 2 4 y
+    vline metal4 $leak_d [expr {$y_leak - 0.3}] $y_enr 0.4
+    hline metal4 $y_enr $leak_d 15.75
+    stack 15.75 $y_enr 2 4 y
+
+    # VM well, the rings of XMER2 and XMER1 shared
+    set y_vm      [expr {$y0 + 14.8}]
+    set d_er2     17.98
+    set d_er1     [expr {$d_er2 + 2 * ([strip 4 1 1] + 0.57)}]
+    set d_vc      28.815
+    set reference [fet pfet 1 4 1 viagt 100]
+    put $reference $d_er2 $y_vm
+    put $reference $d_er1 $y_vm
+    put [fet pfet 2 1 2 viagt 100] $d_vc $y_vm
+    gate_straps pfet $d_vc $y_vm 2 1 2 [expr {$d_vc + [strip 1 2 2] + 0.57}]
+    drect nwell 15.0 [expr {$y_vm - 2.095}] 30.94 [expr {$y_vm + 2.095}]
+
+    # VM from the XMVF drain
+    set y_vm_line  [expr {$y0 + 16.55}]
+    set vm_sources [list [expr {$d_er2 - 2.145}] [expr {$d_er1 - 2.145}] \
+                         [expr {$d_vc - 1.29}] [expr {$d_vc + 1.29}]]
+    foreach d $vm_sources top {0.36 0.36 0.8 0.8} {
+        strip_via $d [expr {$y_vm + 0.1}] [expr {$y_vm + $top}]
+        vline metal2 $d $y_vm $y_vm_line
+    }
+    ring_via [expr {($d_er2 + $d_er1) / 2.0}] [expr {$y_vm + 1.33}] 10.0
+    ring_via $d_vc [expr {$y_vm + 1.83}] 1.0
+    hline metal2 $y_vm_line [lindex $vm_sources 0] [lindex $vm_sources end] 0.3
+    strip_via $inner [expr {$y_vf - 0.13}] [expr {$y_vf + 0.13}]
+    drect metal2 [expr {$inner - 0.13}] [expr {$y_vf - 0.18}] \
+                 [expr {[lindex $vm_sources 2] + 0.13}] [expr {$y_vm + 0.8}]
+
+    # VCC onto XMER2 and XMVC
+    set y_vcc_top [expr {$y0 + 16.45}]
+    set y_vc_gate [expr {$y_vm - 1.32}]
+    vline metal3 0.6 $y_vcc_top $y_vcc 0.4
+    hline metal3 $y_vcc_top 0.6 $d_vc
+    stack $d_er2 [expr {$y_vm + 0.82}] 1 3
+    vline metal3 $d_er2 [expr {$y_vm + 0.82}] $y_vcc_top 0.4
+    strip_via $d_vc [expr {$y_vm - 0.8}] [expr {$y_vm - 0.2}]
+    vline metal2 $d_vc $y_vc_gate $y_vm
+    stack $d_vc $y_vc_gate 1 3
+    vline metal3 $d_vc $y_vc_gate $y_vcc_top 0.4
+
+    # EN onto XMER1
+    hline metal3 $t_en 0 $en_drop
+    stack $d_er1 [expr {$y_vm - 0.82}] 1 3
+    vline metal3 $d_er1 $t_en [expr {$y_vm - 0.82}] 0.4
+
+    # ER onto the top strap, crossing ENR on met1
+    set er_drain [expr {$d_er2 + 2.145}]
+    set er       [expr {$d_mirror + [strip 0.3 1 1]}]
+    set y_er     [expr {$y0 + 12.4}]
+    strip_via $er_drain [expr {$y_vm - 0.36}] [expr {$y_vm - 0.1}]
+    vline metal2 $er_drain $y_er $y_vm
+    hline metal2 $y_er $er $er_drain 0.26
+    stack $er $y_er 1 2
+    vline metal1 $er $y_strap $y_er 0.26
+    stack $er $y_strap 1 2
+    strip_via $er [expr {$y_mirror + 0.14}] [expr {$y_mirror + 0.4}]
+    vline metal2 $er $y_mirror $y_strap
+
+    # ENR out to the XMEJ gates
+    set enr_drain [expr {$d_er1 + 2.145}]
+    set enr_rise  31.9
+    strip_via $enr_drain [expr {$y_vm - 0.36}] [expr {$y_vm - 0.1}]
+    vline metal2 $enr_drain $y_enr $y_vm
+    hline metal2 $y_enr [lindex $enr_strips 0] $enr_drain 0.3
+    stack $enr_drain $y_enr 2 3 y
+    hline metal3 $y_enr $enr_drain $enr_rise
+    vline metal3 $enr_rise $y_enr $t_enh 0.4
+    stack $enr_rise $t_enh 1 3
+
+    # ENH and ENB inverters
+    set d_enh   33.3
+    set d_enb   35.73
+    set gate_lo [expr {$y0 + 13.19}]
+    set gate_hi [expr {$y0 + 15.1}]
+    lassign [column $d_enh 2    0.15 0.42 0.18 $gate_lo $gate_hi] y_ej2 y_ej1
+    lassign [column $d_enb 0.42 0.15 0.42 0.15 $gate_lo $gate_hi] y_ek2 y_ek1
+    drect nwell [expr {$d_enh - 1.07}] [expr {$gate_hi - 0.775}] \
+                [expr {$d_enb + 1.055}] [expr {$gate_hi + 1.835}]
+    hline metal1 $t_enh $enr_rise $d_enh 0.23
+
+    # EJ round the XMEJ2 ring
+    set ej        32.4
+    set y_ej      [expr {$y0 + 8.9}]
+    set ej_source [expr {$d_enh + [strip 0.18 1 0]}]
+    strip_via $outer [expr {$y_ej3 - 0.13}] [expr {$y_ej3 + 0.13}]
+    vline metal2 $outer $y_ej3 $y_ej
+    hline metal2 $y_ej $ej $outer 0.26
+    vline metal2 $ej $y_ej $y_ej1
+    hline metal2 $y_ej1 $ej $ej_source 0.26
+    strip_via $ej_source [expr {$y_ej1 - 0.13}] [expr {$y_ej1 + 0.13}]
+
+    # ENH to XMEK and its spine
+    set enh_n [expr {$d_enh + [strip 0.15 1 1]}]
+    set enh_p [expr {$d_enh + [strip 0.18 1 1]}]
+    strip_via $enh_n [expr {$y_ej2 - 0.3}] [expr {$y_ej2 + 0.3}]
+    strip_via $enh_p [expr {$y_ej1 - 0.13}] [expr {$y_ej1 + 0.13}]
+    vline metal2 [expr {$d_enh + 0.23}] $y_ej2 $y_ej1 0.3
+    hline metal2 $t_enh [expr {$d_enh + 0.23}] $c_enh 0.26
+    stack $c_enh $t_enh 1 3
+    hline metal1 $t_enh $c_enh $d_enb 0.23
     vline metal3 $c_enh $t_enh $y_enh 0.4
+
+    # ENB to its spine
+    set enb [expr {$d_enb + [strip 0.15 1 0]}]
+    foreach y [list $y_ek2 $y_ek1] {strip_via $enb [expr {$y - 0.13}] [expr {$y + 0.13}]}
+    vline metal2 $enb $y_ek2 $y_ek1 0.3
+    hline metal2 $t_enb $c_enb $enb 0.26
+    stack $c_enb $t_enb 2 3 y
     vline metal3 $c_enb $t_enb [expr {$y5 + 0.82}] 0.4
+
+    # VSS to the trunk
+    set y_vss_inverters [expr {$y_ej2 - 1.785}]
+    set vss_enh         [expr {$d_enh + [strip 0.15 1 0]}]
+    set vss_enb         [expr {$d_enb + [strip 0.15 1 1]}]
+    strip_via $vss_enh [expr {$y_ej2 - 0.3}] [expr {$y_ej2 + 0.3}]
+    strip_via $vss_enb [expr {$y_ek2 - 0.13}] [expr {$y_ek2 + 0.13}]
+    foreach d [list $vss_enh $vss_enb] y [list $y_ej2 $y_ek2] {vline metal2 $d $y_vss_inverters $y}
+    ring_via $d_enh $y_vss_inverters 0.3
+    ring_via $d_enb [expr {$y_ek2 - 0.995}] 0.3
+    hline metal2 $y_vss_inverters $vss_enh 37.5 0.3
+    stack 37.5 $y_vss_inverters 2 3
+
+    # VDDC up to the rail
+    foreach d [list $d_enh $d_enb] {
+        ring_via $d [expr {$y_ek1 + 1.04}] 0.3
+        vline metal2 $d [expr {$y_ek1 + 1.04}] $vddc_b 0.3
+    }
+    strip_via $vss_enb [expr {$y_ek1 - 0.13}] [expr {$y_ek1 + 0.13}]
+    vline metal2 $vss_enb $y_ek1 $vddc_b
 
     # ------------------------------------------------------------------
     # Sinks, common centroid with a dummy at each end
@@ -755,9 +896,9 @@ proc comparator {sense in_join y0} {
     # keeper XMKP in the pfets' VDDC well. Columns outward: XMRH, XMSET
     # under XMRST, the HL inverter, and the LO inverter under the A riser.
     # HLB runs up the keepers' inner strips and HL up a met1 line beside the
-    # HL inverter. XMKB stands beside the ENH inverter, where NB comes
-    # straight down from the strap, and KN runs to it on met4. OUT is tapped
-    # on met3 below the EN pull-up, S and H on met4.
+    # HL inverter. XMKB stands under the EN mirror, where NB comes straight
+    # down from the strap, and KN runs to it on met4. OUT is tapped on met3
+    # below XMEJ3, S and H on met4.
 
     set d_k  8.715
     set d_rh 4.35
@@ -870,7 +1011,7 @@ proc comparator {sense in_join y0} {
     stack $d_lo $y_a 1 4
     vline metal4 $d_lo $y_a $y_a_top 0.4
 
-    # OUT under the EN pull-up to the gate of XMSET
+    # OUT under XMEJ3 to the gate of XMSET
     set tap_sr [expr {$d_sr + 0.4}]
     set y_out [expr {$y0 + 3.5}]
     set y_set [expr {$pad_ln + 0.265}]

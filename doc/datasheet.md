@@ -58,8 +58,12 @@ switches therefore take over from the plateau however the drive arrives.
 Under drive the crest stands less than a threshold over VCC and this path
 is off, while the switch gates close two replica pfets from each AC node to
 VDDC. In silence a 0.5 MOhm pfet ties VDDC to VCC. VDDC is also the well
-of every high-side pfet. EN is read on VDDC by an inverter ratioed about
-3000:1, so EN tied to VCC reads high from about 0.4 V.
+of every high-side pfet. EN is read against VCC, not against VDDC, because
+with EN low VDDC charges to near the crest, up to 0.9 V above VCC. Two
+matched pfets on a rail VM, one gated by EN and one by VCC, are compared by
+a 1:10 mirror, and an nfet gated by EN speeds the return to enabled. VM is
+fed from VDDC by a long pfet gated by EN and held above VCC by a pfet
+diode.
 
 ## 2. Pins
 
@@ -70,11 +74,18 @@ The top level `lapzrect` has the following pins.
 | ACP, ACN | analog | plate terminals |
 | VCC | supply out | rectified output, to the store and the load |
 | VSS | ground | ground |
-| EN | input | enable, active high, read in the VDDC domain |
+| EN | input | enable, active high, read against VCC |
 
 EN is tied to VCC for autonomous start. With EN low the comparator bias is
 cut and each switch gate is held at VDDC, so the rectifier runs passive
-through the cold-path diodes.
+through the cold-path diodes. EN tied to VCC reads high at every VCC from 0
+to VDDC and every VDDC from 0.6 to 2.0 V. EN at 0 V reads low once VCC
+exceeds 0.08 to 0.21 V with VDDC at 0.8 to 1.2 V, and 0.22 to 0.36 V with
+VDDC at 2.0 V. Below that VCC the comparators stay enabled with EN low.
+These figures come from DC sweeps of the EN reader alone over the five
+process corners at 0, 27 and 70 C (finding E3 of the design review,
+schematic). Every EN-low plateau of the coldstart bench lies above that
+VCC (section 6.1).
 
 The table lists the cells and their ports in order.
 

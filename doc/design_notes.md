@@ -446,3 +446,23 @@ from the plate and lifted VCC by 1 to 2% in every transient. The plateau
 search now carries VDDC and allows eight transients, and at ss_cold it
 settles at 0.326 V in the sixth (`signoff sim signoff/lapzrect.toml
 coldstart --corner ss_cold`).
+
+## 28. EN read low on the EN-low plateau
+
+At ss_cold, once EN had been held low under drive long enough for VCC to
+settle on its EN-low plateau (0.20 V under the drive that settles 1.0 V and
+0.33 V under the one that settles 1.2 V), EN tied to VCC never restarted the
+rectifier (enable_hold on the extracted core). With EN low the comparators
+and drivers draw nothing from VDDC, so VDDC charges to near the crest,
+about 0.9 V above VCC. EN was read by an inverter supplied from VDDC, whose
+trip rises with VDDC (0.34 V at VDDC 1.2 V, ss, 0 C), so EN at VCC read
+low, and nothing then lifted VCC.
+
+EN is now read against VCC itself. Two matched pfets on a rail VM, one gated
+by EN and one by VCC, are compared by a 1:10 mirror. VM is fed from VDDC by
+a long pfet gated by EN and held above VCC by a pfet diode, so the reference
+current follows the feed and not the pfet threshold. With VDDC close to VCC
+the feed is off and the mirror carries only leakage, so an nfet gated by EN
+pulls the first-stage output down beside it (finding E2). The first-stage
+output drives only short gates, because a gate of l = 8 um on it coupled the
+ripple of VDDC into the node and pumped it high.
