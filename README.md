@@ -43,10 +43,13 @@ The blocks are described in section 1 of `doc/datasheet.md`.
 The table lists the rows of the specification and the project's own rows.
 Every figure comes from `signoff run signoff/lapzrect.toml` on commit
 02213f4, run in the work tree on 8 cores by `make check` (run S1 of the
-datasheet), but the coldstart rows, which come from run C1 with the bench
-of the present commit (`signoff sim signoff/lapzrect.toml coldstart --corner
-C` at each corner). The run column names the run. The core is extracted in
-both, and signoff labels the transistor rows "schematic" because the cold
+datasheet), but the coldstart rows and enable_hold_recovery, which come from
+runs V1 and E1 on commit 2031a7d, after the comparator's EN reader was
+revised (`signoff sim signoff/lapzrect.toml coldstart --corner C` and
+`... enable_hold --corner C --at vdd=1.0,1.2` at each corner). The run
+column names the run. The datasheet (section 4) gives the figures of the
+other rows that were run again on the revised core. The core is extracted
+in every run, and signoff labels the transistor rows "schematic" because the cold
 path and the store have no layout. Where a row has three figures they are given in the order tt,
 ss_cold, ff_hot. Rows marked open stand in `signoff/pending` with their
 reason.
@@ -60,7 +63,7 @@ reason.
 | turnoff_delay | rectify, ss_cold, VCC 1.0 V | at most 10 ns | 3.56 ns | core extracted | met | S1 |
 | idle_current | idle, tt, worst of three silences | at most 5 nA | 0.13 nA | core extracted | met | S1 |
 | active_current | rectify, tt, VCC 1.2 V | at most 20 uA | 10.6 uA | core extracted | met | S1 |
-| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 4.4 / 6.3 / 3.3 us | core extracted | met | C1 |
+| cold_start | coldstart, every corner, drive for 1.2 V | at most 500 us | 4.7 / 6.9 / 3.4 us | core extracted | met | V1 |
 | model_gap | model, tt, VCC 1.2 V | at most 3 pp | 0.08 pp | model | met | S1 |
 | pce_stretch | rectify, tt, VCC 1.2 V | at least 80% (stretch) | 80.4% | core extracted | met | S1 |
 | model_sweep_pce | model, VCC 1.0 to 1.8 V | at least 60% (stretch) | 74.4 / 75.9 / 75.6% | model | met | S1 |
@@ -71,7 +74,7 @@ reason.
 | reverse_charge_own_vcc (own) | rectify, own VCC | at most 5% | 0.69 / 1.15 / 0.77% | core extracted | met | S1 |
 | turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -8.5 / 3.6 / -17.0 ns | core extracted | met | S1 |
 | well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.24 / 0.17 V | core extracted | met | S1 |
-| well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.61 / 0.53 V | core extracted | open | C1 |
+| well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.61 / 0.52 V | core extracted | open | V1 |
 | idle_every_corner (own) | idle, every corner | at most 100 nA | 0.13 / 0.07 / 18.8 nA | core extracted | met | S1 |
 | idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | at most 5 nA | 0.52 / 0.27 nA | core extracted | met | S1 |
 | idle_typical_budget (own) | idle, tt, VCC 1.2 V | at most 2.5 nA | 0.13 nA | core extracted | met | S1 |
@@ -80,6 +83,7 @@ reason.
 | ctrl_current_own_vcc (own) | rectify, ss_cold and ff_hot, own VCC | at most 15 uA | 7.4 / 28.4 uA | core extracted | open | S1 |
 | ramp_recovery (own) | drive_change, ss_cold and tt, drive for 1.0 V ramped over 60 us | at least 95% of settled VCC | 100.0% at both | core extracted | met | S1 |
 | dip_recovery (own) | drive_change, ss_cold and tt, VCC 1.0 and 1.2 V, drive 15% low for 8 us | at least 95% of settled VCC | 89.0% (ss_cold, 1.0 V), 100.0% at the other three | core extracted | open | S1 |
+| enable_hold_recovery (own) | enable_hold, every corner, VCC 1.0 and 1.2 V, EN low from rest for 35 us, then tied to VCC | at least 95% of settled VCC | 100.0% at all six | core extracted | met | E1 |
 | cmp_turnoff_delay (own) | cmp, own VCC | at most 10 ns | -8.4 / -3.8 / -6.3 ns | schematic cells | met | S1 |
 | cmp_trip_offset (own) | cmp, own VCC | -15 to 15 mV | 8.1 / 7.1 / 3.4 mV | schematic cells | met | S1 |
 

@@ -149,6 +149,11 @@ runs.
 | M2 | `signoff sim signoff/lapzrect.toml model --corner ss_cold --samples 0 --out build/try_model_ss`, commit 43b8f0e | model, block benches on the earlier extracted core |
 | M3 | `signoff sim signoff/lapzrect.toml model --corner ff_hot --samples 0 --out build/try_model_ff`, commit 43b8f0e | model, block benches on the earlier extracted core |
 | A1 | `signoff sim signoff/lapzrect.toml rectify --corner tt --samples 0 --at vdd=1.0,1.8 --out build/try_at`, commit 43b8f0e | earlier core, extracted |
+| V1 | `signoff sim signoff/lapzrect.toml B --corner C --samples 0 --out build/...` on commit 2031a7d: rectify at tt and ss_cold, coldstart at tt, ss_cold and ff_hot, idle and cmp at tt, drive_change at ss_cold with `--at vdd=1.0` | core extracted (cmp: schematic cells) |
+| E1 | `signoff sim signoff/lapzrect.toml enable_hold --corner C --samples 0 --at vdd=1.0,1.2 -j 2 --out build/e1_C` with C = tt, ss_cold, ff_hot, commit 2031a7d | core extracted |
+| E2 | `signoff sim signoff/lapzrect.toml enable_hold --corner ss_cold --samples 0 --at vdd=1.4,1.6,1.8 -j 3 --out build/e2_ss_cold`, commit 2031a7d | core extracted |
+| E3 | `signoff sim signoff/lapzrect.toml enable_hold --corner ss_cold --samples 3 --at vdd=1.0,1.8 -j 3 --out build/e3_ss_cold`, commit 2031a7d | core extracted |
+| E4 | `signoff sim bench/crossings.toml enable_cycle --corner tt --schematic --samples 0 --out build/w_ec`, commit 2031a7d | schematic |
 | R1 | the earlier `.ci/run` on a clean clone of commit 43b8f0e, its `signoff run signoff/lapzrect.toml` | earlier core, extracted |
 
 S1 and S2 are the whole of `make check`'s sign-off on the commit that
@@ -159,6 +164,14 @@ from C1 with the bench that does. W1 to W3 and X1 ran on commit 5e3fa83,
 before that change. M1 to M3 ran on the earlier comparator (commit 43b8f0e)
 and give the model's detailed tables of section 9; S1 gives the model's rows
 on the present core.
+
+The comparator's EN reader was revised after S1 (commit 2031a7d), and V1
+and E1 to E4 ran on the revised core. On it, PCE at tt is 80.4%, the
+control current at tt is 10.6 uA, reverse charge and turn-off delay at
+ss_cold with VCC at 1.0 V are 1.16% and 3.56 ns, the idle current at tt is
+0.15 nA (0.12 and 0.30 nA at VCC 1.0 and 1.8 V), the comparator bench reads
+the same figures as in S1, and the dip at ss_cold with VCC at 1.0 V ends at
+89.3% (V1). The other rows of the table keep the figures of S1.
 
 The core is the extracted netlist in S1 and in every run after it. The
 sign-off tool still labels the transistor rows "on the schematic", because
@@ -180,7 +193,7 @@ corners at which the row is judged. Rows marked open stand in
 | turnoff_delay | rectify, VCC 1.0 V | not judged | 3.56 ns (ss_cold) | core extracted | at most 10 ns (specification) | met | S1 |
 | idle_current | idle, worst of three silences | 0.13 nA | tt only | core extracted | at most 5 nA (specification) | met | S1 |
 | active_current | rectify, VCC 1.2 V | 10.6 uA | tt only | core extracted | at most 20 uA (specification) | met | S1 |
-| cold_start | coldstart, drive that settles 1.2 V | 4.4 us | 6.3 us (ss_cold) | core extracted | at most 500 us (specification) | met | C1 |
+| cold_start | coldstart, drive that settles 1.2 V | 4.7 us | 6.9 us (ss_cold) | core extracted | at most 500 us (specification) | met | V1 |
 | model_gap | model against rectify, VCC 1.2 V | 0.08 pp | tt only | model | at most 3 pp (specification) | met | S1 |
 | model_sweep_pce | model, VCC 1.0 to 1.8 V | 74.4% | 74.4% (tt) | model | at least 60% (specification, stretch) | met | S1 |
 | model_cold_start (own) | model, drive that settles 1.2 V | 5.92 us | 10.3 us (ss_cold) | model | at most 500 us (own) | met | S1 |
@@ -190,7 +203,7 @@ corners at which the row is judged. Rows marked open stand in
 | reverse_charge_own_vcc (own) | rectify, own VCC | 0.69% | 1.15% (ss_cold) | core extracted | at most 5% (own) | met | S1 |
 | turnoff_delay_own_vcc (own) | rectify, own VCC | -8.5 ns | 3.6 ns (ss_cold) | core extracted | at most 10 ns (own) | met | S1 |
 | well_forward (own) | rectify, own VCC, tt and ff_hot | 0.24 V | 0.24 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
-| well_forward_start (own) | coldstart, tt and ff_hot | 0.61 V | 0.61 V (tt) | core extracted | at most 0.6 V (own) | open | C1 |
+| well_forward_start (own) | coldstart, tt and ff_hot | 0.61 V | 0.61 V (tt) | core extracted | at most 0.6 V (own) | open | V1 |
 | idle_every_corner (own) | idle, every corner | 0.13 nA | 18.8 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
 | idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | 0.52 and 0.27 nA | tt only | core extracted | at most 5 nA (own) | met | S1 |
 | idle_typical_budget (own) | idle, tt, VCC 1.2 V | 0.13 nA | tt only | core extracted | at most 2.5 nA (own) | met | S1 |
@@ -199,6 +212,7 @@ corners at which the row is judged. Rows marked open stand in
 | ctrl_current_own_vcc (own) | rectify, own VCC, ss_cold and ff_hot | not judged | 28.4 uA (ff_hot) | core extracted | at most 15 uA (own) | open | S1 |
 | ramp_recovery (own) | drive_change, drive that settles 1.0 V ramped from rest over 60 us, VCC 60 us later over its settled value | 100.0% | 100.0% (ss_cold) | core extracted | at least 95% (own) | met | S1 |
 | dip_recovery (own) | drive_change, drive 15% low for 8 us, VCC 30 us later over its settled value, VCC 1.0 and 1.2 V | 100.0% | 89.0% (ss_cold, 1.0 V) | core extracted | at least 95% (own) | open | S1 |
+| enable_hold_recovery (own) | enable_hold, EN low from rest for 35 us then tied to VCC, VCC at the end over its settled value, VCC 1.0 and 1.2 V | 100.0% | 100.0% (every corner) | core extracted | at least 95% (own) | met | E1 |
 | cmp_turnoff_delay (own) | cmp, own VCC | -8.4 ns | -3.8 ns (ss_cold) | schematic cells | at most 10 ns (own) | met | S1 |
 | cmp_trip_offset (own) | cmp, own VCC | 8.1 mV | 8.1 mV (tt) | schematic cells | -15 to 15 mV (own) | met | S1 |
 
@@ -280,11 +294,11 @@ The coldstart bench finds the drive that settles 1.2 V, starts from rest
 with EN tied to VCC and stops when VCC reaches 1.0 V. The table gives its
 figures at each corner, with the model's time beside them.
 
-| corner | time to 1.0 V, C1 | time to 1.0 V, model, S1 | passive plateau, EN low, C1 | well forward bias, C1 |
+| corner | time to 1.0 V, V1 | time to 1.0 V, model, S1 | passive plateau, EN low, V1 | well forward bias, V1 |
 |---|---|---|---|---|
-| tt | 4.4 us | 5.92 us | 0.40 V | 0.61 V |
-| ss_cold | 6.3 us | 10.3 us | 0.33 V | 0.66 V, printed, not judged |
-| ff_hot | 3.3 us | 4.04 us | 0.51 V | 0.53 V |
+| tt | 4.7 us | 5.92 us | 0.41 V | 0.61 V |
+| ss_cold | 6.9 us | 10.3 us | 0.33 V | 0.66 V, printed, not judged |
+| ff_hot | 3.4 us | 4.04 us | 0.51 V | 0.52 V |
 
 The switches pass net forward charge from the first carrier period at every
 corner (takeover_vcc_v below 1 mV), because the switch gates rest near 0 V
@@ -310,11 +324,39 @@ note 25).
 ### 6.3 EN cycle and silence
 
 With EN held low for 10 us from the settled state at tt and then raised,
-VCC falls to 0.743 V and recovers to 99% of its settled value in 4.25 us.
+VCC falls to 0.741 V and recovers to 99% of its settled value in 4.0 us.
 The gates pulse again in the first carrier period after EN rises. This is
-crossing 5 of `doc/crossings.md`, on the schematic, in `signoff sim
-bench/crossings.toml enable_cycle --corner tt --schematic --samples 0 -j 2
---out build/crossings/enable_cycle`.
+crossing 5 of `doc/crossings.md`, run again on the revised EN reader (E4,
+schematic).
+
+The enable_hold bench starts the plate, the store and every node at rest
+under the drive that settles VCC at the row's value, with EN held low
+through 1 kOhm for 35 us. VCC then rests on its EN-low plateau, where VDDC
+stands near the crest. EN is then tied to VCC with a 10 ns edge, and the
+record runs until 80 periods after VCC is back within 1% of its settled
+value, or for 100 us. The row enable_hold_recovery takes the mean VCC of the
+last 20 periods over the settled value. The table gives the figures of E1.
+
+| corner, VCC | drive | back within 1% after EN rises | VCC at the end | device voltage |
+|---|---|---|---|---|
+| ss_cold, 1.0 V | 1.248 V | 32.25 us | 100.0% | 1.384 V |
+| ss_cold, 1.2 V | 1.437 V | 17.0 us | 100.0% | 1.629 V |
+| tt, 1.0 V | 1.228 V | 16.5 us | 100.0% | 1.500 V |
+| tt, 1.2 V | 1.445 V | 7.5 us | 100.0% | 1.806 V |
+| ff_hot, 1.0 V | 1.202 V | 7.75 us | 100.0% | 1.566 V |
+| ff_hot, 1.2 V | 1.454 V | 3.75 us | 100.0% | 1.872 V |
+
+EN is read against VCC (section 2), so EN tied to VCC reads high on the
+plateau however far VDDC stands above it.
+
+At ss_cold the case was run across the rest of the VCC range (E2) and with
+three mismatch samples at each end of it (E3). VCC is back at 100.0% of its
+settled value at 1.4, 1.6 and 1.8 V, within 5.75 us of EN rising, and in
+every sample, within 34.25 us at 1.0 V and 3.75 us at 1.8 V. With EN held
+low under the drives that settle 1.6 and 1.8 V, VDDC follows the crest and
+a core device sees 2.07 and 2.21 V (up to 2.22 V over the samples), over
+its 1.95 V rating, as in crossing_en_fall_1v8 on the pending list. At 1.6
+and 1.8 V the gates close twice in a half cycle, as in the VCC sweep.
 
 The comparator bias restarts only once the AC crest exceeds VCC by a pfet
 threshold. After a silence with the store charged, the open-circuit crest is
@@ -728,6 +770,7 @@ The table lists the benches and the rows they serve.
 | `bench/idle` | command | idle_current, idle_every_corner, idle_vcc_range, idle_typical_budget |
 | `bench/coldstart` | command | cold_start, well_forward_start |
 | `bench/crossing drive_change` | command | ramp_recovery, dip_recovery |
+| `bench/crossing enable_hold` | command | enable_hold_recovery |
 | `bench/cmp.sp` | deck | cmp_turnoff_delay, cmp_trip_offset |
 | `bench/model` | command | model_gap, model_sweep_pce, model_cold_start |
 
@@ -750,7 +793,9 @@ periods takes about 100 s at tt.
 first period in which the switches pass net forward charge) and
 passive_plateau_v. `bench/crossing drive_change` runs the drive search, then
 the ramp and the dip of section 6.4, and prints the restart-case figures of
-each with the prefix ramp_ or dip_. `bench/cmp.sp` drives one comparator, loaded by its
+each with the prefix ramp_ or dip_. `bench/crossing enable_hold` runs the
+same search, then the case of section 6.3 with EN held low from rest, and
+prints its restart-case figures. `bench/cmp.sp` drives one comparator, loaded by its
 driver and switch, through 100 Ohm at the corner's VCC and at a plateau
 point (VCC 0.5 V, VDDC 0.95 V).
 
@@ -790,6 +835,8 @@ The following stand in `signoff/pending`, each with its reason:
   first-stage output loaded only by small devices (cmp_bias_constant,
   cmp_lead_voltage, cmp_output_gate_load).
 - crossing_en_fall_1v8 and crossing_well_forward (section 7), run with the
-  earlier comparator.
+  earlier comparator. EN held low under the drives that settle 1.6 and
+  1.8 V at ss_cold also puts 2.07 and 2.21 V across a core device
+  (section 6.3).
 - ci_time: the clean-clone CI run took 3489 s, over the 30-minute aim
   (section 10.1).
