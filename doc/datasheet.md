@@ -478,13 +478,15 @@ The core is drawn by `layout/lapzrect_core.tcl`, and `make layout` writes
 its GDS to `build/layout`. `signoff/lapzrect_core.toml` runs the kit's
 KLayout deck and Magic's full rules, LVS and a capacitance-only extraction,
 and it judges the reverse charge at ss_cold on the extracted core. The table
-gives the results of S2.
+gives the results of S2, and the size, DRC and LVS of the revised EN reader
+from `signoff run signoff/lapzrect_core.toml --only drawn` on commit
+2031a7d.
 
 | check | result |
 |---|---|
 | size | 75.8 x 96.7 um (7330 um2) |
 | DRC, KLayout and Magic | no violation |
-| LVS | 88 devices and 13 ports match |
+| LVS | 102 devices and 13 ports match |
 | planted layout fault (a missing via to the low-side gates) | caught by LVS |
 | reverse_charge at ss_cold, VCC 1.0 V | 1.15%, met on the extracted core, held open because the cold path and the store have no layout |
 
@@ -503,6 +505,12 @@ the LO inverter beside the EN logic, the switch of the extra lead just above the
 sink on B's riser (B grows by 0.4 fF), and the 1.2/2 lead sink in the sink
 row beside the hold sinks, on the shared gate strap, though not in common
 centroid with the reference and output sinks.
+
+The EN reader fills the rows that the earlier EN inverter held, inside the
+same footprint. The matched pfets of the reader and the diode of VM stand
+side by side in an n-well of their own, tied to VM. The 1:10 mirror is one
+row of 1 um fingers with the reference device between the two halves of
+the output device, on shared rings.
 
 ## 9. Behavioural model
 
