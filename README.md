@@ -47,7 +47,8 @@ datasheet), but the coldstart rows and enable_hold_recovery, which come from
 runs V1 and E1 on commit 2031a7d, after the comparator's EN reader was
 revised (`signoff sim signoff/lapzrect.toml coldstart --corner C` and
 `... enable_hold --corner C --at vdd=1.0,1.2` at each corner). The run
-column names the run. The datasheet (section 4) gives the figures of the
+column names the run. idle_every_corner comes from run R2, the clean-clone CI run of commit
+5a4274c. The datasheet (section 4) gives the figures of the
 other rows that were run again on the revised core. The core is extracted
 in every run, and signoff labels the transistor rows "schematic" because the cold
 path and the store have no layout. Where a row has three figures they are given in the order tt,
@@ -75,7 +76,7 @@ reason.
 | turnoff_delay_own_vcc (own) | rectify, own VCC | at most 10 ns | -8.5 / 3.6 / -17.0 ns | core extracted | met | S1 |
 | well_forward (own) | rectify, tt and ff_hot | at most 0.6 V | 0.24 / 0.17 V | core extracted | met | S1 |
 | well_forward_start (own) | coldstart, tt and ff_hot | at most 0.6 V | 0.61 / 0.52 V | core extracted | open | V1 |
-| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.13 / 0.07 / 18.8 nA | core extracted | met | S1 |
+| idle_every_corner (own) | idle, every corner | at most 100 nA | 0.15 / 0.07 / 56620 nA | core extracted | open | R2 |
 | idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | at most 5 nA | 0.52 / 0.27 nA | core extracted | met | S1 |
 | idle_typical_budget (own) | idle, tt, VCC 1.2 V | at most 2.5 nA | 0.13 nA | core extracted | met | S1 |
 | crest (own) | rectify, ff_hot, VCC 1.8 V | at most 0.12 V | 0.117 V | core extracted | met | S1 |

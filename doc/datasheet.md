@@ -154,6 +154,7 @@ runs.
 | E2 | `signoff sim signoff/lapzrect.toml enable_hold --corner ss_cold --samples 0 --at vdd=1.4,1.6,1.8 -j 3 --out build/e2_ss_cold`, commit 2031a7d | core extracted |
 | E3 | `signoff sim signoff/lapzrect.toml enable_hold --corner ss_cold --samples 3 --at vdd=1.0,1.8 -j 3 --out build/e3_ss_cold`, commit 2031a7d | core extracted |
 | E4 | `signoff sim bench/crossings.toml enable_cycle --corner tt --schematic --samples 0 --out build/w_ec`, commit 2031a7d | schematic |
+| R2 | `.ci/run` on a clean clone of commit 5a4274c with an empty HOME, its `signoff run signoff/lapzrect.toml` (failed: idle_every_corner at ff_hot and the planted cold-path fault, section 9.6) | core extracted |
 | R1 | the earlier `.ci/run` on a clean clone of commit 43b8f0e, its `signoff run signoff/lapzrect.toml` | earlier core, extracted |
 
 S1 and S2 are the whole of `make check`'s sign-off on the commit that
@@ -204,7 +205,7 @@ corners at which the row is judged. Rows marked open stand in
 | turnoff_delay_own_vcc (own) | rectify, own VCC | -8.5 ns | 3.6 ns (ss_cold) | core extracted | at most 10 ns (own) | met | S1 |
 | well_forward (own) | rectify, own VCC, tt and ff_hot | 0.24 V | 0.24 V (tt) | core extracted | at most 0.6 V (own) | met | S1 |
 | well_forward_start (own) | coldstart, tt and ff_hot | 0.61 V | 0.61 V (tt) | core extracted | at most 0.6 V (own) | open | V1 |
-| idle_every_corner (own) | idle, every corner | 0.13 nA | 18.8 nA (ff_hot) | core extracted | at most 100 nA (own) | met | S1 |
+| idle_every_corner (own) | idle, every corner | 0.15 nA | 56.6 uA (ff_hot) | core extracted | at most 100 nA (own) | open | R2 |
 | idle_vcc_range (own) | idle, tt, VCC 1.0 and 1.8 V | 0.52 and 0.27 nA | tt only | core extracted | at most 5 nA (own) | met | S1 |
 | idle_typical_budget (own) | idle, tt, VCC 1.2 V | 0.13 nA | tt only | core extracted | at most 2.5 nA (own) | met | S1 |
 | crest (own) | rectify, ff_hot, VCC 1.8 V | not judged | 0.117 V (ff_hot) | core extracted | at most 0.12 V (own) | met | S1 |
@@ -320,6 +321,15 @@ current from VCC, with the load and store excluded. S1 gives 0.13 nA at tt
 same current at every corner. The hold latch of each comparator is reset
 while its held node is discharged, so it draws nothing in silence (design
 note 25).
+
+On the revised EN reader the clean-clone CI run of commit 5a4274c read
+56.6 uA at ff_hot in both latched copies. Their operating point starts with
+VDDC 0.4 V below VCC, the held node H charges from the latched AC node
+through the pass pfet XMHS, and the first stage rests at a mid level for the
+whole 60 s. The same deck started with VDDC at VCC settles at 22.3 nA
+(extracted core, ngspice with the sign-off's start-up file). The silent
+core therefore has a second state in which VDDC stays below VCC, and
+idle_every_corner stands open in `signoff/pending`.
 
 ### 6.3 EN cycle and silence
 
@@ -713,9 +723,14 @@ runs give the same PCE, cold-start and sweep figures as M1 and A1.
 `tests/faults/cold_diode_gate.patch` ties the gates of the cold path's
 diodes to their AC node instead of VCC. Each diode is then off while its
 node is above VCC and conducts from VCC back into the node while the node is
-below it. The passive and control block benches take up that reverse path,
-and the model's cold start stalls below vmin, so the own row
-model_cold_start (model.t_1v0_us, at most 500 us at every corner) fails. In
+below it. The passive and control block benches take up that reverse path, and the
+PCE collapses. With the comparator's EN reader referred to VCC (commit
+2031a7d) the control works from a VCC near 0 V, and the model's cold start
+no longer stalls: in the faults check of the clean-clone CI run of commit
+5a4274c the planted copy started in 2.7, 4.0 and 1.9 us at tt, ss_cold and
+ff_hot, so model_cold_start missed the fault, while the model's lowest PCE
+over the VCC sweep fell to 3.0%, 3.6% and 2.5%. The fault is therefore
+judged by pce_typical, the transistor rectify row at tt. Before that change, in
 `signoff run signoff/lapzrect.toml --only faults` (stopped before its
 verdict, after the three model runs of the planted copy) the planted copy
 gave t_1v0_us = nan at every corner, with the model's PCE at VCC 1.2 V down
@@ -743,7 +758,7 @@ to fail, as the table gives.
 | fault | configuration | expected to fail | result |
 |---|---|---|---|
 | `tests/faults/sink_ratio_swapped.patch`, the comparator's sinks swapped | `signoff/lapzrect.toml` | cmp_turnoff_delay | caught in S1 |
-| `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | model_cold_start | caught in S1 (section 9.6) |
+| `tests/faults/cold_diode_gate.patch`, the cold-path diode gates on their AC node | `signoff/lapzrect.toml` | pce_typical | judged by model_cold_start and caught in S1; missed by that row on commit 5a4274c (section 9.6) |
 | `tests/faults/cross_gate_via_missing.patch`, a missing via to the low-side gates | `signoff/lapzrect_core.toml` | LVS | caught in S2 |
 
 S1 and S2 ran the sign-off of `make check` on commit 02213f4 in the work
@@ -823,6 +838,8 @@ The following stand in `signoff/pending`, each with its reason:
   ff_hot and 1.8 V against 15 uA). The held resistor tail follows VCC, and
   a constant-gm tail on the held node failed its headroom (design note 21).
 - well_forward_start at tt (0.605 V), not yet attempted.
+- idle_every_corner at ff_hot: a second silent state with VDDC below VCC
+  draws 56.6 uA on the revised EN reader (section 6.2).
 - reverse_charge in the core's configuration, met on the extracted core
   (1.15%) but held open there until the cold path and the store are drawn.
 - dip_recovery at ss_cold with VCC settled at 1.0 V: 30 us after a 15% dip

@@ -466,3 +466,15 @@ the feed is off and the mirror carries only leakage, so an nfet gated by EN
 pulls the first-stage output down beside it (finding E2). The first-stage
 output drives only short gates, because a gate of l = 8 um on it coupled the
 ripple of VDDC into the node and pumped it high.
+
+## 29. Second silent state with VDDC below VCC
+
+With the revised EN reader, the idle bench at ff_hot with VCC at 1.8 V read
+56.6 uA in both latched copies (clean-clone CI run of commit 5a4274c). The
+operating point that starts those copies put VDDC 0.4 V below VCC. The pass
+pfet XMHS, gated by BN at VDDC, then charges the held node H from the
+latched AC node at VCC, the tail runs, the first stage rests at a mid level
+and its output gate draws from VDDC, which the 0.5 MOhm tie from VCC cannot
+lift. Started with VDDC at VCC, the same deck settles at 22.3 nA. No fix is
+built yet. H must not charge from S while VDDC is below VCC, or VDDC must
+be held at VCC in silence against the comparator's load.
