@@ -94,8 +94,9 @@ XMKB   KN   NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.1
 * EN is tied to VCC, and with EN low VDDC charges to near the AC crest, up to
 * 0.9 V above VCC at ss_cold. EN is therefore read against VCC itself. Two
 * matched pfets from VM, one gated by EN and one by VCC, are compared by a
-* 1:10 mirror, so that EN reads high while it is within about 0.08 V of VCC
-* and low once it is about 0.1 V below, at every corner and VDDC.
+* 1:10 mirror, so that EN tied to VCC reads high at every corner, VCC and
+* VDDC. EN at 0 V reads low once VCC is above 0.1 to 0.36 V, depending on
+* VDDC and the corner.
 
 * feed of VM, full on with EN low and weak with EN at VCC
 XMVF   VM   EN   VDDC VDDC sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
